@@ -1,0 +1,91 @@
+* ============================================================================
+* phoda.sp              distributed amplifier with lines, taps and test path
+* ============================================================================
+* Both lines are lumped 50 ohm T-section ladders, padded with cap_cmim so that
+* L C is equal on both. The forward waves run from gc1 to gc3, so rf_out is
+* taken at the gc3 end and the drain line is fed and terminated at gc1.
+* Inductor names are used by the benches to read the cell currents, because
+* the lines are never extracted.
+
+.include da_core.sp
+
+.subckt phoda vdd vss rf_in rf_out iref test_en sel0 sel1 amux_out
++ code_in0 code_in1 code_in2 code_in3 cmp
+
+* ----------------------------------------------------------------------------
+* Logic boundary
+* ----------------------------------------------------------------------------
+xbc0    code0   code_in0 vdd vss sg13g2_buf_2
+xbc1    code1   code_in1 vdd vss sg13g2_buf_2
+xbc2    code2   code_in2 vdd vss sg13g2_buf_2
+xbc3    code3   code_in3 vdd vss sg13g2_buf_2
+xbte    ten     test_en  vdd vss sg13g2_buf_2
+xbs0    s0      sel0     vdd vss sg13g2_buf_1
+xbs1    s1      sel1     vdd vss sg13g2_buf_1
+xbcmp   cmp     cmp_raw  vdd vss sg13g2_buf_2
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+xcore   vdd vss g1 g2 g3 d1 d2 d3 n1a n1b n2a n2b n3a n3b
++       xa1 xb1 xa2 xb2 xa3 xb3 xa4 xb4
++       iref code0 code1 code2 code3 ten vb1 vb2 vcm nb_det nb_cmp da_core
+
+* ----------------------------------------------------------------------------
+* Cell inductors (Lm series peaking, Ln at the regulated node)
+* ----------------------------------------------------------------------------
+xlm1    n1a n1b ind_q10 l=1.7n
+xlm2    n2a n2b ind_q10 l=1.7n
+xlm3    n3a n3b ind_q10 l=1.7n
+xln1    xa1 xb1 ind_q10 l=0.5n
+xln2    xa2 xb2 ind_q10 l=0.5n
+xln3    xa3 xb3 ind_q10 l=0.5n
+xln4    xa4 xb4 ind_q10 l=0.5n
+
+* ----------------------------------------------------------------------------
+* Gate line, vb1 fed at its termination
+* ----------------------------------------------------------------------------
+xcin    rf_in g0  cap_cmim w=57.7u l=57.7u m=1
+xlg0    g0  g1    ind_q10 l=0.431n
+xlg1    g1  g2    ind_q10 l=0.862n
+xlg2    g2  g3    ind_q10 l=0.862n
+xlg3    g3  gt    ind_q10 l=0.431n
+xpg1    g1  vss   cap_cmim w=8.04u l=8.04u m=1
+xpg2    g2  vss   cap_cmim w=8.04u l=8.04u m=1
+xpg3    g3  vss   cap_cmim w=8.04u l=8.04u m=1
+xrgt    gt  gtc   vss rppd w=20u l=3.6u m=1 b=0
+xcgt    gtc vss   cap_cmim w=57.7u l=57.7u m=1
+xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0
+
+* ----------------------------------------------------------------------------
+* Drain line, fed through the choke at the gc1 end
+* ----------------------------------------------------------------------------
+xlch    vdd dt    ind_q10 l=5n
+xrdt    dt  dtc   vss rppd w=20u l=3.6u m=1 b=0
+xcdt    dtc vss   cap_cmim w=57.7u l=57.7u m=1
+xld0    dt  d1    ind_q10 l=0.348n
+xld1    d1  d2    ind_q10 l=0.696n
+xld2    d2  d3    ind_q10 l=0.696n
+xld3    d3  d0    ind_q10 l=0.348n
+xpd1    d1  vss   cap_cmim w=8.56u l=8.56u m=1
+xpd2    d2  vss   cap_cmim w=8.56u l=8.56u m=1
+xpd3    d3  vss   cap_cmim w=8.56u l=8.56u m=1
+xcout   d0  rf_out cap_cmim w=57.7u l=57.7u m=1
+
+* ----------------------------------------------------------------------------
+* Detector taps: 20 fF at the input, 1/4.5 divider at the output
+* ----------------------------------------------------------------------------
+xcti    g0  tin   cap_cmim w=3.65u l=3.65u m=1
+xcto    d0  tout  cap_cmim w=2.0u  l=2.0u  m=1
+xcpo    tout vss  cap_cmim w=3.16u l=3.16u m=1
+xdin    vdd vss tin  det_in  nb_det env_det
+xdout   vdd vss tout det_out nb_det env_det
+
+* ----------------------------------------------------------------------------
+* Test path
+* ----------------------------------------------------------------------------
+xcmp    vdd vss iref vcm ten nb_cmp cmp_raw comparator
+xrxa    xa2 xatap vss rppd w=0.5u l=38.9u m=1 b=0
+xmux    vdd vss det_out det_in vb2 xatap s0 s1 ten amux_out amux
+
+.ends phoda
