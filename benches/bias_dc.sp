@@ -45,7 +45,7 @@ XRg2     vb2   g2    vss rppd w=1e-6 l=38e-6 m=1 b=0
 XRg4     vb4   g4    vss rppd w=1e-6 l=38e-6 m=1 b=0
 XM1      d1    g1    vss vss sg13_lv_nmos w=80u  l=0.13u ng=40 rfmode=1
 XM2      d2    g2    vss vss sg13_lv_nmos w=100u l=0.20u ng=20 rfmode=1
-XM4      d4    g4    vss vss sg13_lv_nmos w=12u  l=0.13u ng=6
+XM4      d4    g4    vss vss sg13_lv_nmos w=24u  l=0.13u ng=12
 Vd1      d1    0     0.9
 Vd2      d2    0     0.45
 Vd4      d4    0     1.0

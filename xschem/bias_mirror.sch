@@ -39,7 +39,7 @@ T {MO2 copy into the vb2 diode} 850 -620 0 0 0.2 0.2 {}
 T {MO4 copy into the vb4 diode} 1250 -620 0 0 0.2 0.2 {}
 T {MV1 as M1 (2 um fingers, L 0.13), cell / diode = 40 / ng} 450 -420 0 0 0.2 0.2 {}
 T {MV2 as M2 (5 um fingers, L 0.2), cell / diode = 20 / ng} 850 -420 0 0 0.2 0.2 {}
-T {MV4 as M4 (2 um fingers, L 0.13), cell / diode = 6 / ng} 1250 -420 0 0 0.2 0.2 {}
+T {MV4 as M4 (2 um fingers, L 0.13), cell / diode = 12 / ng} 1250 -420 0 0 0.2 0.2 {}
 T {1 pF each, keep RF from the cells off the diodes} 1600 -480 0 0 0.2 0.2 {}
 T {MNB 5 units, 10 uA} 50 680 0 0 0.2 0.2 {}
 T {MPB diode, 10 uA} 50 480 0 0 0.2 0.2 {}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 820 -570 0 0 {name=l53 lab=vb2}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l54 lab=dac}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MO4 l=1u w=68u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MO4 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l57 lab=vb4}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l58 lab=dac}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l59 lab=vdd}

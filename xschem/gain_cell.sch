@@ -49,16 +49,16 @@ C {sg13g2_pr/rsil.sym} 1000 200 0 0 {name=RST w=1u l=1.6u model=rsil body=vss sp
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l19 lab=ng3}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l20 lab=ng3s}
 T {RST 20 ohm gate stopper} 1040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M4 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M4 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l21 lab=ng3}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l22 lab=ng4}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l24 lab=vss}
-T {M4 booster, 0.5 mA, moderate inversion} 1440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RL4 w=10u l=6.65u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {M4 booster, 0.5 mA, near weak inversion for gm} 1440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RL4 w=10u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l26 lab=ng3}
-T {RL4 180 ohm, drop 0.1 V keeps xa above M2 VDSsat at slow} 240 440 0 0 0.2 0.2 {}
+T {RL4 100 ohm, drop 0.05 V keeps xa above M2 VDSsat at slow} 240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CB w=25.8u l=25.8u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l27 lab=xa}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l28 lab=ng4}
