@@ -3,14 +3,43 @@
 # ============================================================================
 
 SHELL      := /bin/bash
+space      := $(subst ,, )
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := gain_cell bias_ref bias_mirror env_det comparator amux
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_BENCH := sparam trim power logic
 
-all: netlists rtl
+.PHONY: all build main netlists rtl test check
+
+all: main
+
+build: netlists rtl
+
+# ----------------------------------------------------------------------------
+# Main job: the whole circuit at typical, and its results table
+# ----------------------------------------------------------------------------
+
+# signoff sim exits 1 on a missed row. The table shows each row's status,
+# and only make check signs off.
+main: build
+	-signoff sim signoff/phoda.toml $(MAIN_BENCH) --corner tt --samples 0
+	@cat build/signoff/phoda.sim.$(subst $(space),+,$(MAIN_BENCH))/spec/table.md
+
+# ----------------------------------------------------------------------------
+# Checks: unit tests, then sign-off of every configuration
+# ----------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -43,3 +72,20 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar_cosim.sv $(SAR_RTL)
 build/rtl/tb_trim_sar_cases.vvp: tests/sar/tb_trim_sar_cases.sv $(SAR_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -s tb_trim_sar_cases -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Recorded runs outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS       := slow,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
+CROSSING_BENCH  := startup bias_dc cmp_dc det_law amux_dc cell_gm trim sparam
+
+.PHONY: crossings boundary
+
+# Shortest bench of each block at the crossings of the ranges
+crossings: build
+	-signoff sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) --samples 0
+
+# Tester reference just below and just above the boundary of codes 7 and 8
+boundary: build
+	-signoff sim signoff/phoda.toml trim --corner tt --samples 0 --at iref_ma=4.97,4.98

@@ -155,6 +155,15 @@ def stability(net, f_lo=0.1e9, f_hi=20e9):
     return {"k_min": worst_low(k), "delta_max": worst_high(delta)}
 
 
+def s21_db_at(net, frequency):
+    """|S21| in dB at one swept frequency. Raises when no point lies there."""
+    freq, s = _two_port(net)
+    index = int(np.argmin(np.abs(freq - frequency)))
+    if abs(freq[index] - frequency) > frequency * EDGE_TOLERANCE:
+        raise ValueError(f"no point at {frequency:g} Hz in the sweep")
+    return float(_db20(s[index:index + 1, 1, 0])[0])
+
+
 # ----------------------------------------------------------------------------
 # Noise figure
 # ----------------------------------------------------------------------------

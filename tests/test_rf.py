@@ -122,6 +122,16 @@ def test_band_figures_attenuator():
     assert figures["s12_max_db"] == pytest.approx(-12.0412, abs=1e-4)
 
 
+def test_s21_at_one_frequency():
+    freq = np.array([3.1e9, 6e9, 10.6e9])
+    net = network(freq, np.zeros(3), np.array([2.0, 4.0, -1.0]), np.full(3, 0.01), np.zeros(3))
+
+    assert rf.s21_db_at(net, 6e9) == pytest.approx(12.0412, abs=1e-4)
+    assert rf.s21_db_at(net, 10.6e9) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        rf.s21_db_at(net, 5e9)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_band_figures_pick_worst(order):
     # Points at 1 GHz and 15 GHz lie outside the band and must be ignored.

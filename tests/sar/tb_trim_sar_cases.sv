@@ -7,7 +7,7 @@
 module tb_trim_sar_cases;
 
     localparam real PERIOD_NS    = 100.0;
-    localparam real DAC_OFFSET   = 28.0;
+    localparam real DAC_OFFSET   = 26.0;
     localparam real CMP_DELAY_NS = 150.0;
     localparam int  MAX_CLOCKS   = 18;
     localparam int  WAIT_CLOCKS  = 40;
@@ -51,7 +51,7 @@ module tb_trim_sar_cases;
     // Replica against reference
     // ------------------------------------------------------------------------
 
-    // Currents are in DAC units. The replica carries (28 + code) units times
+    // Currents are in DAC units. The replica carries (26 + code) units times
     // its process factor, and the search adds half a unit to the reference.
     // The delay stands for the settling of the analog path, so a search that
     // samples cmp too early after a trial code change reads the old trial.
@@ -178,8 +178,11 @@ module tb_trim_sar_cases;
 
     initial begin
         int            clocks;
+        int            unknown_outputs;
         int            target;
         logic [3:0]    held_code;
+
+        unknown_outputs = 0;
 
         // Reset value, with every input unknown while reset is held
         begin_case();
@@ -192,6 +195,7 @@ module tb_trim_sar_cases;
         cmp_forced = 1'b1;
         cmp_level  = 1'bx;
         repeat (3) @(negedge clk);
+        unknown_outputs += $countbits(outputs, 1'bx, 1'bz);
         if ($isunknown(outputs))
             fault($sformatf("unknown output in reset: code %b done %b range_err %b", code, done, range_err));
         else if (code !== 4'b0111 || done !== 1'b0 || range_err !== 1'b0)
@@ -204,6 +208,8 @@ module tb_trim_sar_cases;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (5) @(negedge clk);
+        unknown_outputs += $countbits(outputs, 1'bx, 1'bz);
+        $display("unknown_outputs = %0d", unknown_outputs);
         if ($isunknown(outputs))
             fault($sformatf("unknown output after reset: code %b done %b range_err %b", code, done, range_err));
         else if (code !== 4'b0111 || done !== 1'b0 || range_err !== 1'b0)
@@ -248,7 +254,7 @@ module tb_trim_sar_cases;
         // Reference on either side of the boundary between codes 7 and 8
         begin_case();
         reset_dut();
-        reference = 35.51;
+        reference = 33.51;
         enter_test_mode();
         run_search(clocks);
         if (code !== 4'b1000)
@@ -257,7 +263,7 @@ module tb_trim_sar_cases;
 
         begin_case();
         reset_dut();
-        reference = 35.49;
+        reference = 33.49;
         enter_test_mode();
         run_search(clocks);
         if (code !== 4'b0111)

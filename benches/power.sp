@@ -1,0 +1,19 @@
+* power: supply power in normal mode at the code found by the search
+* ============================================================================
+* power.sp              supply power after the search, normal mode
+* ============================================================================
+
+.include tester.sp
+vrf     rfsrc 0 {rf_dc}
+
+.control
+tran 0.5n 5u 0 2n
+let p_ip = -v(vdd)*i(vsup)
+meas tran p_avg avg p_ip from=4.6u to=5u
+meas tran done_v find v(done) at=4.1u
+meas tran ten_v find v(test_en) at=4.6u
+let p_mw = p_avg*1000
+let search_done = done_v gt 0.5*v(vdd)[0]
+let normal_mode = ten_v lt 0.5*v(vdd)[0]
+print p_mw search_done normal_mode
+.endc

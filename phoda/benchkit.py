@@ -1,0 +1,152 @@
+# ============================================================================
+# benchkit.py           Run folders and ngspice runs for command benches
+# ============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM_IMAGE = ROOT / "build" / "rtl" / "trim_sar_cosim.vvp"
+
+# Lines of an ngspice log that make its results worthless
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such vector|is not available|Unable to open|Undefined parameter|"
+                   r"Too (few|many) parameters|Could not find include", re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or did not do what the bench measures."""
+
+
+# ----------------------------------------------------------------------------
+# Environment given by signoff
+# ----------------------------------------------------------------------------
+
+def environment():
+    """The run folder, header, cell netlist and corner that signoff passes to a command bench."""
+    wanted = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in wanted if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def flatten(path, folder, seen=()):
+    """Text of a project SPICE file with its project includes read in.
+
+    ngspice lowers the case of a d_cosim path, so the trim logic image is
+    linked into the run folder under a lower-case name and $ROOT is replaced
+    by that link.
+    """
+    path = Path(path).resolve()
+    if path in seen:
+        return ""
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match:
+            target = (path.parent / match[1]).resolve()
+            if not target.is_file():
+                raise BenchError(f"{path}: include {match[1]} not found")
+            lines.append(flatten(target, folder, (*seen, path)))
+        elif "$ROOT/build/rtl/trim_sar_cosim.vvp" in line:
+            if not COSIM_IMAGE.is_file():
+                raise BenchError(f"{COSIM_IMAGE} missing: run make rtl")
+            link = Path(folder) / "sarimage.vvp"
+            link.unlink(missing_ok=True)
+            link.symlink_to(COSIM_IMAGE)
+            lines.append(line.replace("$ROOT/build/rtl/trim_sar_cosim.vvp", "./sarimage.vvp"))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def deck(env, title, body, files=()):
+    """A whole deck: the corner's header, the listed cells, project files and the body."""
+    parts = [f"* {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    parts += [flatten(ROOT / name, env["dir"]) for name in files]
+    parts += [body, ".end", ""]
+    return "\n".join(parts)
+
+
+def run(env, name, text, timeout=1800):
+    """Run one deck in the run folder and return its log. Raises BenchError on any failure."""
+    folder = env["dir"]
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit code {done.returncode}; see {folder / name}.log")
+    if match := FATAL.search(log):
+        line = log[match.start():].split("\n")[0]
+        raise BenchError(f"{name}: {line.strip()}; see {folder / name}.log")
+    if re.search(r"(?im)^\s*\S+\s*=\s*failed|measure .* failed", log):
+        raise BenchError(f"{name}: a measure found nothing; see {folder / name}.log")
+    return log
+
+
+def values(log, names):
+    """Last value printed as 'name = number' for each name. Raises on a missing one."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not matches:
+            raise BenchError(f"no value of {name} in the log")
+        found[name] = float(matches[-1])
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+
+SEARCH_CONTROL = """
+.control
+tran 0.5n 4.1u 0 2n
+meas tran code0 find v(code_in0) at=4.05u
+meas tran code1 find v(code_in1) at=4.05u
+meas tran code2 find v(code_in2) at=4.05u
+meas tran code3 find v(code_in3) at=4.05u
+meas tran done_v find v(done) at=4.05u
+meas tran range_v find v(range_err) at=4.05u
+print code0 code1 code2 code3 done_v range_v
+.endc
+"""
+
+
+def search(env, control=SEARCH_CONTROL, name="search", extra=""):
+    """Run the trim search in the tester environment and return (code, range_err, log).
+
+    The search must end (done high) before 4.05 us. A search that ends with
+    range_err keeps the code held before it, which is returned with the flag.
+    """
+    text = deck(env, f"trim search at {env['corner']}", extra + "\nvrf rfsrc 0 {rf_dc}\n" + control, ["benches/tester.sp"])
+    log = run(env, name, text)
+    level = values(log, ["code0", "code1", "code2", "code3", "done_v", "range_v"])
+    half = env["vdd"] / 2
+    if level["done_v"] < half:
+        raise BenchError(f"{name}: the search did not end")
+    code = sum(1 << bit for bit in range(4) if level[f"code{bit}"] > half)
+    return code, level["range_v"] > half, log
+
+
+def code_sources(code, vdd):
+    """DC sources for the code lines at the logic boundary, as the held SAR outputs."""
+    return "\n".join(f"vcode{bit} code_in{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))

@@ -1,0 +1,98 @@
+# ============================================================================
+# tone.py               Amplitude of one tone in a transient record
+# ============================================================================
+
+import math
+
+import numpy as np
+
+# Limits on the record inside the window
+MIN_POINTS_PER_PERIOD = 10
+GRID_POINTS_PER_PERIOD = 64
+
+
+def _record(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.ndim != 1 or time.size != values.size:
+        raise ValueError(f"time and values must be 1-D of equal length, got {time.shape} and {values.shape}")
+    if time.size < 4:
+        raise ValueError(f"record of {time.size} points is too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    return time, values
+
+
+def _cubic(time, values, grid):
+    """Values on grid from the cubic through the four samples around each point.
+
+    A cubic is used in place of straight lines because linear interpolation
+    lowers a tone by about (w h)^2 / 12, 0.8% at 20 points a period.
+    """
+    segment = np.clip(np.searchsorted(time, grid, side="right") - 1, 1, time.size - 3)
+    nodes = segment[:, None] + np.arange(-1, 3)[None, :]
+    t = time[nodes]
+    result = np.zeros_like(grid)
+    for j in range(4):
+        weight = np.ones_like(grid)
+        for k in range(4):
+            if k != j:
+                weight *= (grid - t[:, k]) / (t[:, j] - t[:, k])
+        result += weight * values[nodes[:, j]]
+    return result
+
+
+def tone_amplitude(time, values, frequency, t_start, t_stop):
+    """Complex amplitude A of the tone at frequency, so that v(t) ~ Re(A exp(j w t)).
+
+    The window starts at t_start and holds the largest whole number of
+    periods that ends by t_stop. The record may have uneven time steps. It
+    is interpolated by local cubics onto an even grid, over which DC and the
+    harmonics average out exactly. Raises ValueError when the record does
+    not cover the window, the window is shorter than one period, a step in
+    the window is longer than a tenth of a period, or a value is not finite.
+    """
+    time, values = _record(time, values)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"frequency must be positive, got {frequency}")
+    if not (math.isfinite(t_start) and math.isfinite(t_stop)):
+        raise ValueError("window limits not finite")
+
+    period = 1 / frequency
+    periods = math.floor((t_stop - t_start) / period * (1 + 1e-12))
+    if periods < 1:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s is shorter than one period ({period:g} s)")
+    t_end = t_start + periods * period
+    if t_start < time[0] or t_end > time[-1]:
+        raise ValueError(f"window {t_start:g} to {t_end:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+
+    # Steps that touch the window
+    first = max(np.searchsorted(time, t_start, side="right") - 1, 0)
+    last = min(np.searchsorted(time, t_end, side="left"), time.size - 1)
+    longest = float(np.max(np.diff(time[first:last + 1])))
+    if longest > period / MIN_POINTS_PER_PERIOD:
+        raise ValueError(f"step of {longest:g} s in the window, more than a period / {MIN_POINTS_PER_PERIOD}")
+
+    count = periods * GRID_POINTS_PER_PERIOD
+    grid = t_start + (np.arange(count) + 0.5) * (periods * period / count)
+    sampled = _cubic(time, values, grid)
+    return complex(2 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid)))
+
+
+def window_mean(time, values, t_start, t_stop):
+    """Time-weighted mean of a record from t_start to t_stop (trapezoids).
+
+    Raises ValueError when the window is empty, lies outside the record or
+    holds a value that is not finite.
+    """
+    time, values = _record(time, values)
+    if not (math.isfinite(t_start) and math.isfinite(t_stop) and t_stop > t_start):
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s is empty")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > t_start) & (time < t_stop)
+    t = np.concatenate(([t_start], time[inside], [t_stop]))
+    v = np.concatenate(([np.interp(t_start, time, values)], values[inside], [np.interp(t_stop, time, values)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t_stop - t_start))
