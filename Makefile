@@ -12,11 +12,19 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCH := sparam trim power logic
 
-.PHONY: all build main netlists rtl test check
+.PHONY: all build deps main netlists rtl test check
 
 all: main
 
-build: netlists rtl
+build: deps netlists rtl
+
+# Python packages of the measurement code
+deps: build/.deps
+
+build/.deps:
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check 'scikit-rf==2.3.0' 'pytest==9.2.0'
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at typical, and its results table

@@ -43,8 +43,8 @@ Vhalf    ihalf 0     pwl(0 0.9  3u 0.9  3.001u 0.8  4u 0.8  4.001u {vdd-0.14}
 XRg1     vb1   g1    vss rppd w=1e-6 l=38e-6 m=1 b=0
 XRg2     vb2   g2    vss rppd w=1e-6 l=38e-6 m=1 b=0
 XRg4     vb4   g4    vss rppd w=1e-6 l=38e-6 m=1 b=0
-XM1      d1    g1    vss vss sg13_lv_nmos w=80u  l=0.13u ng=40 rfmode=1
-XM2      d2    g2    vss vss sg13_lv_nmos w=100u l=0.20u ng=20 rfmode=1
+XM1      d1    g1    vss vss sg13_lv_nmos w=70u  l=0.13u ng=35 rfmode=1
+XM2      d2    g2    vss vss sg13_lv_nmos w=80u  l=0.20u ng=16 rfmode=1
 XM4      d4    g4    vss vss sg13_lv_nmos w=24u  l=0.13u ng=12
 Vd1      d1    0     0.9
 Vd2      d2    0     0.45

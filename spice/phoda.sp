@@ -34,25 +34,25 @@ xcore   vdd vss g1 g2 g3 d1 d2 d3 n1a n1b n2a n2b n3a n3b
 * ----------------------------------------------------------------------------
 * Cell inductors (Lm series peaking, Ln at the regulated node)
 * ----------------------------------------------------------------------------
-xlm1    n1a n1b ind_q10 l=1.7n
-xlm2    n2a n2b ind_q10 l=1.7n
-xlm3    n3a n3b ind_q10 l=1.7n
-xln1    xa1 xb1 ind_q10 l=0.5n
-xln2    xa2 xb2 ind_q10 l=0.5n
-xln3    xa3 xb3 ind_q10 l=0.5n
-xln4    xa4 xb4 ind_q10 l=0.5n
+xlm1    n1a n1b ind_q10 l=1.64n
+xlm2    n2a n2b ind_q10 l=1.64n
+xlm3    n3a n3b ind_q10 l=1.64n
+xln1    xa1 xb1 ind_q10 l=0.62n
+xln2    xa2 xb2 ind_q10 l=0.62n
+xln3    xa3 xb3 ind_q10 l=0.62n
+xln4    xa4 xb4 ind_q10 l=0.62n
 
 * ----------------------------------------------------------------------------
 * Gate line, vb1 fed at its termination
 * ----------------------------------------------------------------------------
 xcin    rf_in g0  cap_cmim w=57.7u l=57.7u m=1
-xlg0    g0  g1    ind_q10 l=0.431n
-xlg1    g1  g2    ind_q10 l=0.862n
-xlg2    g2  g3    ind_q10 l=0.862n
-xlg3    g3  gt    ind_q10 l=0.431n
-xpg1    g1  vss   cap_cmim w=8.04u l=8.04u m=1
-xpg2    g2  vss   cap_cmim w=8.04u l=8.04u m=1
-xpg3    g3  vss   cap_cmim w=8.04u l=8.04u m=1
+xlg0    g0  g1    ind_q10 l=0.363n
+xlg1    g1  g2    ind_q10 l=0.725n
+xlg2    g2  g3    ind_q10 l=0.725n
+xlg3    g3  gt    ind_q10 l=0.363n
+xpg1    g1  vss   cap_cmim w=8.56u l=8.56u m=1
+xpg2    g2  vss   cap_cmim w=8.56u l=8.56u m=1
+xpg3    g3  vss   cap_cmim w=8.56u l=8.56u m=1
 xrgt    gt  gtc   vss rppd w=20u l=3.6u m=1 b=0
 xcgt    gtc vss   cap_cmim w=57.7u l=57.7u m=1
 xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0
@@ -63,13 +63,13 @@ xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0
 xlch    vdd dt    ind_q10 l=5n
 xrdt    dt  dtc   vss rppd w=20u l=3.6u m=1 b=0
 xcdt    dtc vss   cap_cmim w=57.7u l=57.7u m=1
-xld0    dt  d1    ind_q10 l=0.348n
-xld1    d1  d2    ind_q10 l=0.696n
-xld2    d2  d3    ind_q10 l=0.696n
-xld3    d3  d0    ind_q10 l=0.348n
-xpd1    d1  vss   cap_cmim w=8.56u l=8.56u m=1
-xpd2    d2  vss   cap_cmim w=8.56u l=8.56u m=1
-xpd3    d3  vss   cap_cmim w=8.56u l=8.56u m=1
+xld0    dt  d1    ind_q10 l=0.378n
+xld1    d1  d2    ind_q10 l=0.755n
+xld2    d2  d3    ind_q10 l=0.755n
+xld3    d3  d0    ind_q10 l=0.378n
+xpd1    d1  vss   cap_cmim w=8.98u l=8.98u m=1
+xpd2    d2  vss   cap_cmim w=8.98u l=8.98u m=1
+xpd3    d3  vss   cap_cmim w=8.98u l=8.98u m=1
 xcout   d0  rf_out cap_cmim w=57.7u l=57.7u m=1
 
 * ----------------------------------------------------------------------------

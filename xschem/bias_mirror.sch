@@ -37,8 +37,8 @@ T {MPD DAC diode, I_u (26 + code)} 50 -320 0 0 0.2 0.2 {}
 T {MO1 copy into the vb1 diode} 450 -620 0 0 0.2 0.2 {}
 T {MO2 copy into the vb2 diode} 850 -620 0 0 0.2 0.2 {}
 T {MO4 copy into the vb4 diode} 1250 -620 0 0 0.2 0.2 {}
-T {MV1 as M1 (2 um fingers, L 0.13), cell / diode = 40 / ng} 450 -420 0 0 0.2 0.2 {}
-T {MV2 as M2 (5 um fingers, L 0.2), cell / diode = 20 / ng} 850 -420 0 0 0.2 0.2 {}
+T {MV1 as M1 (2 um fingers, L 0.13), cell / diode = 35 / ng} 450 -420 0 0 0.2 0.2 {}
+T {MV2 as M2 (5 um fingers, L 0.2), cell / diode = 16 / ng} 850 -420 0 0 0.2 0.2 {}
 T {MV4 as M4 (2 um fingers, L 0.13), cell / diode = 12 / ng} 1250 -420 0 0 0.2 0.2 {}
 T {1 pF each, keep RF from the cells off the diodes} 1600 -480 0 0 0.2 0.2 {}
 T {MNB 5 units, 10 uA} 50 680 0 0 0.2 0.2 {}
@@ -120,12 +120,12 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l45 lab=dac}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l46 lab=dac}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MO1 l=1u w=196u ng=49 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MO1 l=1u w=248u ng=62 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -570 0 0 {name=l49 lab=vb1}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l50 lab=dac}
 C {devices/lab_pin.sym} 420 -630 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 420 -600 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MO2 l=1u w=236u ng=59 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MO2 l=1u w=296u ng=74 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l53 lab=vb2}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l54 lab=dac}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l55 lab=vdd}

@@ -15,12 +15,12 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=xb}
 C {devices/iopin.sym} -400 -460 0 0 {name=p8 lab=d}
 C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=vb2}
 C {devices/iopin.sym} -400 -420 0 0 {name=p10 lab=vb4}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 0 0 0 {name=M1 w=80u l=0.13u ng=40 rfmode=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 0 0 0 {name=M1 w=70u l=0.13u ng=35 rfmode=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=n1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=g}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
-T {M1 gm 30 mS at 4.5 mA, 170 fF on the gate line} 240 40 0 0 0.2 0.2 {}
+T {M1 gm 30 mS at 5 mA, 150 fF on the gate line} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RL1 w=20u l=10.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l6 lab=n1b}
@@ -33,18 +33,18 @@ C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RB2 w=0.5u l=19.2u model=rppd body=vss s
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l9 lab=vb2}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l10 lab=ng2}
 T {RB2 10 kohm, corner 8 MHz with CC} 1440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 200 0 0 {name=M2 w=100u l=0.2u ng=20 rfmode=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 200 0 0 {name=M2 w=80u l=0.2u ng=16 rfmode=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l11 lab=xa}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l12 lab=ng2}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l14 lab=vss}
-T {M2 WL 20 um2, 0.8% replica match at gm/Id 6.5} 240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 200 0 0 {name=M3 w=200u l=0.13u ng=40 rfmode=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2 WL 16 um2, light interstage load, replica match 0.9%} 240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 200 0 0 {name=M3 w=160u l=0.13u ng=32 rfmode=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l15 lab=d}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l16 lab=ng3s}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l17 lab=xb}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l18 lab=vss}
-T {M3 wide for VGS3 0.7 V at slow and 5 mA} 640 240 0 0 0.2 0.2 {}
+T {M3 VGS3 0.72 V at slow, narrow enough for drain-line loss} 640 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1000 200 0 0 {name=RST w=1u l=1.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l19 lab=ng3}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l20 lab=ng3s}
