@@ -10,7 +10,7 @@ CELLS      := gain_cell bias_ref bias_mirror env_det comparator amux
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCH := sparam trim power logic
+MAIN_BENCH := testmode sparam trim power logic
 
 .PHONY: all build deps main netlists rtl test check
 
@@ -92,8 +92,20 @@ CROSSING_BENCH  := startup bias_dc cmp_dc det_law amux_dc cell_gm trim sparam
 
 # Shortest bench of each block at the crossings of the ranges
 crossings: build
-	-signoff sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) --samples 0
+	-signoff sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) --samples 0 -j 4
 
-# Tester reference just below and just above the boundary of codes 7 and 8
+# Tester reference just below and just above the boundary of codes 8 and 9
 boundary: build
-	-signoff sim signoff/phoda.toml trim --corner tt --samples 0 --at iref_ma=4.97,4.98
+	-signoff sim signoff/phoda.toml trim --corner tt --samples 0 --at iref_ma=5.09,5.095
+
+# ----------------------------------------------------------------------------
+# Detector calibration
+# ----------------------------------------------------------------------------
+
+# C_cal of the detector gain read comes from the testmode bench at typical
+# and is committed with the file that the run writes.
+.PHONY: calibrate
+
+calibrate: netlists rtl
+	PHODA_CALIBRATE=1 PHODA_CALIBRATION_FILE=benches/detector_cal.txt \
+	signoff sim signoff/phoda.toml testmode --corner tt

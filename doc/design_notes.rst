@@ -25,8 +25,8 @@ resonated with the regulated node, and the 400 ohm booster load with the gate
 of M3 put a pole near 2.6 GHz. Ln was reduced to 0.5 nH, the booster load was
 lowered, and the gate of M3 was given a 1 pF bypass with 20 ohm of damping.
 The droop was seen in scratch sweeps of the amplifier in ngspice, on the
-schematic. Flatness is still missed at every corner (5.1 to 6.2 dB in
-``sparam``) and stands in ``signoff/pending``.
+schematic. Flatness is still missed at every corner and stands in
+``signoff/pending`` (section 1.5).
 
 1.2 Output conductance of the cell
 ----------------------------------
@@ -35,7 +35,7 @@ With M3 at 240 um the output conductance of the cell was 13 mS at 10.5 GHz,
 which costs about 1.5 dB of drain-line loss per tap. It comes from the
 gate-drain capacitance of M3 into the booster load and from the gate and
 substrate network of the RF model. Half of it vanishes with rfmode=0 on M3,
-but the RF devices must keep the RF model. M3 was reduced to 200 um and its
+but the RF devices must keep the RF model. M3 was reduced to 160 um and its
 gate bypassed (section 1.1), and the remaining loss is accepted. The figure
 was seen in scratch sweeps of the cell in ngspice, on the schematic.
 
@@ -44,8 +44,8 @@ was seen in scratch sweeps of the cell in ngspice, on the schematic.
 
 With M1 at 160 um the taps lost about 4 dB from the first to the last at
 10.6 GHz. The loss comes from the input conductance of M1, through Miller
-feedback and gate resistance. M1 was reduced to 80 um at 4.5 mA, and the
-0.86 nH gate-line sections are padded to about 290 fF. The loss was seen in
+feedback and gate resistance. M1 was reduced to 70 um at 5 mA, and the
+0.73 nH gate-line sections are padded to about 270 fF. The loss was seen in
 scratch sweeps of the amplifier in ngspice, on the schematic.
 
 1.4 Booster loop gain
@@ -54,9 +54,60 @@ scratch sweeps of the amplifier in ngspice, on the schematic.
 Once RL4 is cut for headroom (section 2.1), the loop gain of the booster
 (gm4 RL4) is about 0.8, so the regulated cascode gives little boost at RF.
 The lower load is kept because the S-parameter runs (``sparam``, on the
-schematic) showed slightly more gain with it. The phase margin of the loop is
-held by the rgc_loop_stability row (``rgc_loop``).
+schematic) showed slightly more gain with it. ``rgc_loop`` finds the loop
+gain below unity at every frequency from 10 MHz to 100 GHz (at most -6.1 dB,
+at slow), so the phase margin figure is 180 deg and says nothing about
+damping. The row is met, but a loop with more booster gain will need its
+crossings measured.
 
+
+1.5 Flatness attempts
+---------------------
+
+Flatness is the row furthest from its limit. Each attempt below was a
+bounded random search over the cell and line sizes in a scratch copy of the
+amplifier in ngspice (ideal bias currents, the same device models), scored
+at tt, slow and fast, and the best point was then run in ``sparam`` on the
+schematic.
+
+The attempts are summarized in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Best flatness
+     - Average S21
+   * - Cell and line sizes, 200 fF sections
+     - 5.8 to 6.2 dB
+     - 5.8 to 6.1 dB
+   * - Lower line cutoff for tilt, M1 80 um, M2 WL 20 um²
+     - 5.1 to 6.2 dB
+     - 8.9 to 10.4 dB
+   * - RC source degeneration on M1 (tt only)
+     - 4.1 dB
+     - 7.1 dB
+   * - M2 WL 16 um², M3 160 um, 270 fF sections, M1 at 5 mA
+     - 3.6 to 4.7 dB
+     - 9.8 to 10.7 dB
+
+The last row is the present design. The spread that remains comes from the
+cell (70 to 45 mS from 3.1 to 10.6 GHz in ``cell_gm``) and from 3 to 4 dB
+of line loss at the top of the band, from the input conductance of M1, the
+output conductance of M3 and the Q of 10.
+
+1.6 Corner crossings
+--------------------
+
+``make crossings`` runs the shortest bench of each block at crossings of the
+ranges that the corners leave out. With fast transistors at 85 C and
+1.08 V the average S21 is 8.2 dB and the 6 GHz gain 9.1 dB. With fast
+transistors and slow passives at 1.32 V and 85 C the VGS/R reference falls
+to 34.5 uA (-31%), the cells sit 17.7% low at the reset code and the search
+ends with range_err. Both are listed in ``signoff/pending``. With slow
+transistors and fast passives every block works and the trim ends within
+2.7%. All figures are from the schematic.
 
 2. Bias and trim
 ================

@@ -54,22 +54,24 @@ coverage as it stands.
      - ``trim`` (bias_trimmed, bias_trimmed_mismatch). The Icarus cases
        boundary_above and boundary_below in ``tests/sar/tb_trim_sar_cases.sv``
        (run by ``tests/test_sar_cases.py``) put the reference just above and
-       just below the boundary between codes 0111 and 1000. A transistor-level
-       boundary run is still open and is listed in ``signoff/pending``.
+       just below the boundary between codes 0111 and 1000. ``make boundary``
+       repeats this on the transistors at tt: the search ends on 1000 at
+       5.090 mA and on 1001 at 5.095 mA (schematic).
    * - 3
      - **M2 in triode at slow.** At slow, xa = 0.92 - 0.70 = 0.22 V was the
        whole drain-source voltage of M2, while its overdrive was near 0.3 V
        for matching. The cell lost 2 to 3.5 dB of Gm at slow, and the M2
        current followed xa, which broke the replica match.
      - High
-     - M2 is 100/0.2 um and M3 is 200 um. The booster load RL4 was cut to
+     - M2 is 80/0.2 um and M3 is 160 um. The booster load RL4 was cut to
        100 ohm, so the booster drops 0.05 V and xa stays above VDSsat of M2.
        The planned VGS3 of at most 0.62 V at slow could not be met (about
        0.70 V at 5 mA and -40 C, even with M3 at 280 um), so the headroom
-       was taken from the booster load instead.
+       was taken from the booster load instead. The 0.10 V budget line is
+       still not met at slow, and it is listed in ``signoff/pending``.
      - ``sparam`` prints m2_headroom_mv (VDS - VDSsat of M2 in each cell) at
-       every corner. It reads 63 mV at slow, 233 mV at tt and 400 mV at
-       fast.
+       every corner. It reads 25 mV at slow (code 14), 191 mV at tt and
+       350 mV at fast (schematic).
    * - 4
      - **Replica without Ln.** The DC drop of Ln (0.6 to 1.9 ohm at 6 mA)
        lowers xa in each cell by 3 to 11 mV against the replica. While M2 is
@@ -113,14 +115,15 @@ coverage as it stands.
        best Gm held within 1 dB up to 10.6 GHz was 21 to 53 mS, or 4 to
        11.5 dB of S21 before line loss.
      - High
-     - Applied differently from the plan. M1 is 80 um at 4.5 mA (30 mS),
+     - Applied differently from the plan. M1 is 70 um at 5 mA (30 mS),
        because at 160 um for 35 mS it loaded the gate line with about 200 fF
        and lost more through its input conductance than it gained. M2 was
-       reduced to WL = 20 um² to put less gate capacitance on the interstage.
-       RL1 is 137 ohm with 1.7 nH of series peaking.
-     - ``sparam`` (s21_3g1_db, s21_6g_db, s21_10g6_db). A cell bench that
-       prints Gm at 3.1, 6 and 10.6 GHz is still open and is listed in
-       ``signoff/pending``.
+       reduced to WL = 16 um² to put less gate capacitance on the
+       interstage, and the 20-sample trim row still holds (3.6% worst). RL1
+       is 137 ohm with 1.64 nH of series peaking.
+     - ``cell_gm`` prints the short-circuit Gm of one cell: 70, 57 and 45 mS
+       at 3.1, 6 and 10.6 GHz at tt (schematic). ``sparam`` prints S21 at
+       the same three frequencies.
    * - 9
      - **Comparator low level at fast.** The input common mode is the
        drain-line level (0.9 to 1.15 V), so the 5T output falls only to about

@@ -6,8 +6,8 @@ import math
 
 import numpy as np
 
-# Limits on the record inside the window
-MIN_POINTS_PER_PERIOD = 10
+# Sampling of the window
+MIN_POINTS_PER_PERIOD  = 10
 GRID_POINTS_PER_PERIOD = 64
 
 
@@ -96,3 +96,23 @@ def window_mean(time, values, t_start, t_stop):
     t = np.concatenate(([t_start], time[inside], [t_stop]))
     v = np.concatenate(([np.interp(t_start, time, values)], values[inside], [np.interp(t_stop, time, values)]))
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t_stop - t_start))
+
+
+def settled_mean(time, values, t_end, width, still=2e-6):
+    """Final level of a single-pole settling, from three means of width each before t_end.
+
+    The means m1, m2, m3 of an exponential settling form a geometric series,
+    so the level it tends to is m3 + d2 q / (1 - q), with d2 = m3 - m2 and
+    q = d2 / (m2 - m1). When the last step d2 is within still, m3 is taken
+    as settled. Raises ValueError when the steps do not shrink with the same
+    sign (q outside 0 to 0.9), because the record is then not settling on
+    one pole.
+    """
+    first, second, third = (window_mean(time, values, t_end - (3 - k) * width, t_end - (2 - k) * width)
+                            for k in range(3))
+    if abs(third - second) <= still:
+        return third
+    ratio = (third - second) / (second - first) if second != first else math.inf
+    if not 0 < ratio < 0.9:
+        raise ValueError(f"record before {t_end:g} s is not a single-pole settling (step ratio {ratio:.3g})")
+    return third + (third - second) * ratio / (1 - ratio)

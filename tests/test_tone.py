@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from phoda.tone import tone_amplitude, window_mean  # noqa: E402
+from phoda.tone import settled_mean, tone_amplitude, window_mean  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FREQUENCY = 6e9
@@ -101,3 +101,60 @@ def test_window_mean_outside():
         window_mean(time, time, 0.5, 1.5)
     with pytest.raises(ValueError):
         window_mean(time, time, 0.6, 0.4)
+
+
+# ----------------------------------------------------------------------------
+# Settled level
+# ----------------------------------------------------------------------------
+
+def test_settled_mean_of_exponential():
+    time = uneven_time(0, 400e-9, seed=5)
+    for step in (2.4e-3, -0.7e-3):
+        values = 0.5937 + step * np.exp(-time / 140e-9)
+        assert settled_mean(time, values, 200e-9, 50e-9) == pytest.approx(0.5937, abs=1e-8)
+
+
+def test_settled_mean_already_settled():
+    time = np.linspace(0, 1e-6, 1001)
+    values = 0.6 + 1e-7 * np.sin(2 * math.pi * 1e7 * time)
+    assert settled_mean(time, values, 1e-6, 50e-9) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_settled_mean_not_settling():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError, match="single-pole"):
+        settled_mean(time, 0.6 + 1e-3 * np.sin(2 * math.pi * 4e6 * time), 1e-6, 50e-9)
+    with pytest.raises(ValueError, match="single-pole"):
+        settled_mean(time, 0.6 + 1e-3 * time / 1e-6, 1e-6, 50e-9)
+
+
+# ----------------------------------------------------------------------------
+# Calibration file of the testmode bench
+# ----------------------------------------------------------------------------
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("testmode", ROOT / "benches" / "testmode.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_calibration_read():
+    assert load_bench().read_calibration(CASES / "detector_cal_good.txt") == pytest.approx(-1.2345)
+
+
+@pytest.mark.parametrize("name", ["detector_cal_garbled.txt", "detector_cal_two_values.txt",
+                                  "detector_cal_no_value.txt", "detector_cal_nan.txt", "detector_cal_missing.txt"])
+def test_calibration_rejected(name):
+    bench = load_bench()
+    with pytest.raises(bench.benchkit.BenchError):
+        bench.read_calibration(CASES / name)
+
+
+def test_calibration_round_trip(tmp_path):
+    bench = load_bench()
+    env = {"dir": tmp_path / "run"}
+    bench.write_calibration(tmp_path / "cal.txt", -2.5, env, 9)
+    text = (tmp_path / "cal.txt").read_text()
+    assert "make calibrate" in text and "code found 9" in text
+    assert bench.read_calibration(tmp_path / "cal.txt") == pytest.approx(-2.5)
