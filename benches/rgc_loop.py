@@ -31,13 +31,6 @@ vtian{cell}  tian{cell} xb{cell} dc 0 ac {{tian_av{cell}}}
 itian{cell}  0 tian{cell} dc 0 ac {{tian_ai{cell}}}"""
 
 BODY = """
-vsup    vdd 0 {{vdd}}
-{codes}
-vten    ten  0 0
-vsel0   sel0 0 0
-vsel1   sel1 0 0
-xdut    vdd 0 rf_in rf_out iref ten sel0 sel1 amux_out
-+       code_in0 code_in1 code_in2 code_in3 cmp phoda
 rrfin   rf_in  0 50
 rrfout  rf_out 0 50
 rtester iref   0 1meg
@@ -79,7 +72,7 @@ def measure(env, code, phoda_text):
     """Loop gains of the probed cells at one code, keyed by cell."""
     params = " ".join(f"tian_av{cell}=0 tian_ai{cell}=0" for cell in CELLS)
     runs = "".join(RUNS.format(cell=cell, sweep=SWEEP, stem=f"code{code}_c{cell}") for cell in CELLS)
-    body = BODY.format(codes=benchkit.code_sources(code, env["vdd"]), params=params, runs=runs)
+    body = benchkit.normal_mode(code, env["vdd"]) + BODY.format(params=params, runs=runs)
     name = f"rgc_loop_code{code}"
     text = benchkit.deck(env, f"booster loop gain at {env['corner']}, code {code}", phoda_text + "\n" + body)
     benchkit.run(env, name, text, timeout=600)
@@ -124,8 +117,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (benchkit.BenchError, ValueError, OSError) as error:
-        print(f"rgc_loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(benchkit.entry("rgc_loop", main))

@@ -14,13 +14,6 @@ from phoda.spicedata import read_wrdata             # noqa: E402
 CELLS = (1, 2, 3)
 
 AC_BODY = """
-vsup    vdd 0 {{vdd}}
-{codes}
-vten    ten  0 0
-vsel0   sel0 0 0
-vsel1   sel1 0 0
-xdut    vdd 0 rf_in rf_out iref ten sel0 sel1 amux_out
-+       code_in0 code_in1 code_in2 code_in3 cmp phoda
 vs1     s1 0 dc 0 ac {{a1}}
 rs1     s1 rf_in 50
 vs2     s2 0 dc 0 ac {{a2}}
@@ -64,7 +57,7 @@ def main():
     print(f"code = {code}")
     print(f"range_error = {int(range_err)}")
 
-    body = AC_BODY.format(codes=benchkit.code_sources(code, env["vdd"]), headroom=headroom_lines())
+    body = benchkit.normal_mode(code, env["vdd"]) + AC_BODY.format(headroom=headroom_lines())
     text = benchkit.deck(env, f"S-parameters at {env['corner']}, code {code}", body, ["spice/phoda.sp"])
     log = benchkit.run(env, "sparam_ac", text)
     headroom = benchkit.values(log, [f"m2_headroom_mv_{cell}" for cell in CELLS])
@@ -81,14 +74,9 @@ def main():
     figures["nf_max_db"] = rf.noise_figure(noise["frequency"], noise["inoise_spectrum"], env["temp"])
     for frequency, name in ((3.1e9, "s21_3g1_db"), (6e9, "s21_6g_db"), (10.6e9, "s21_10g6_db")):
         figures[name] = rf.s21_db_at(net, frequency)
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    benchkit.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (benchkit.BenchError, ValueError, OSError) as error:
-        print(f"sparam: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(benchkit.entry("sparam", main))

@@ -289,14 +289,9 @@ def main():
         "read_extrap_pct":  check / rise * 100,
         "cpu_s":            cpu.ru_utime + cpu.ru_stime,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    benchkit.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (benchkit.BenchError, ValueError, OSError) as error:
-        print(f"testmode: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(benchkit.entry("testmode", main))

@@ -189,3 +189,28 @@ fast. The figures come from ``amux_dc`` at slow and fast, on the schematic.
 With a 45 kohm input bias resistor the detector output was too low at slow.
 The resistor is now 10 kohm, and out stays above 0.43 V at slow. The levels
 were seen in ``det_law`` at slow, on the schematic.
+
+3.4 Mux read settling
+---------------------
+
+With the tone on, amux_out settles with a time constant of about 140 ns,
+the output resistance of the detector into the 10 pF of the tester's meter,
+and every switch of the mux kicks it by about 2.3 mV, three to four times the
+detector rise. A read settled to the last 0.1% needs about 1 us, which a
+transient with a 6 GHz tone cannot afford. ``testmode`` therefore waits
+800 ns for each read with the tone off and extrapolates the two reads with
+the tone on from three 40 ns averages, assuming single-pole settling. It
+checks the extrapolation on a waited read and fails above 3%; the two agree
+within 0.35% at every corner. The circuit itself is unchanged: smaller mux
+switches or a lower detector output resistance would shorten the read. The
+figures come from ``testmode`` on the schematic.
+
+3.5 Detector rise
+-----------------
+
+With -25 dBm at 6 GHz the detectors rise by only 0.54 to 0.70 mV, below the
+square-law estimate for a diode in weak inversion, because the diode runs in
+moderate inversion (gm/Id about 22/V at 10 uA) and the input tap loads the
+line node through 3.1 kohm. The ratio of the two rises still reads the gain
+within 0.33 dB of the AC S21 at every corner after the calibration at tt.
+The figures come from ``testmode`` and ``det_law`` on the schematic.

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,6 +148,41 @@ def search(env, control=SEARCH_CONTROL, name="search", extra=""):
     return code, level["range_v"] > half, log
 
 
+NORMAL_MODE = """
+vsup    vdd 0 {{vdd}}
+{codes}
+vten    ten  0 0
+vsel0   sel0 0 0
+vsel1   sel1 0 0
+xdut    vdd 0 rf_in rf_out iref ten sel0 sel1 amux_out
++       code_in0 code_in1 code_in2 code_in3 cmp phoda
+"""
+
+
+def normal_mode(code, vdd):
+    """PHODA in normal mode with the code held on its logic inputs, as in an AC run."""
+    return NORMAL_MODE.format(codes=code_sources(code, vdd))
+
+
 def code_sources(code, vdd):
     """DC sources for the code lines at the logic boundary, as the held SAR outputs."""
     return "\n".join(f"vcode{bit} code_in{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
+
+
+# ----------------------------------------------------------------------------
+# Entry and figures
+# ----------------------------------------------------------------------------
+
+def print_figures(figures):
+    """Print each figure as 'name = number', the form signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+def entry(name, function):
+    """Exit status of a command bench: 1 with the reason on stderr when it fails."""
+    try:
+        return function()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1

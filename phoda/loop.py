@@ -22,18 +22,15 @@
 
 import numpy as np
 
+from .rf import finite_vector
+
 
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
 def _vector(name, values, dtype):
-    array = np.asarray(values, dtype=dtype)
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name}: expected a non-empty 1-D array, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name}: value not finite")
-    return array
+    return finite_vector(name, values, dtype)
 
 
 def _same_length(**arrays):

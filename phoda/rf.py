@@ -20,7 +20,8 @@ EDGE_TOLERANCE = 1e-9
 # Checks and worst-case helpers
 # ----------------------------------------------------------------------------
 
-def _finite(name, values, dtype=float):
+def finite_vector(name, values, dtype=float):
+    """A non-empty 1-D array with every value finite, or ValueError."""
     array = np.asarray(values, dtype=dtype)
     if array.ndim != 1 or array.size == 0:
         raise ValueError(f"{name}: expected a non-empty 1-D array, got shape {array.shape}")
@@ -35,7 +36,7 @@ def band_mask(freq, f_lo, f_hi):
     Raises ValueError when the sweep does not reach both edges, when it has
     fewer than two points inside the band, or when freq does not increase.
     """
-    freq = _finite("frequency", freq)
+    freq = finite_vector("frequency", freq)
     if not 0 < f_lo < f_hi:
         raise ValueError(f"band {f_lo:g} to {f_hi:g} Hz is not a band")
     if np.any(np.diff(freq) <= 0):
@@ -93,12 +94,12 @@ def sparams_from_ac(freq, v1_fwd, v2_fwd, v1_rev, v2_rev, emf=1.0):
     S11 = 2 v1_fwd / emf - 1, S21 = 2 v2_fwd / emf,
     S22 = 2 v2_rev / emf - 1 and S12 = 2 v1_rev / emf.
     """
-    freq = _finite("frequency", freq)
+    freq = finite_vector("frequency", freq)
     if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
         raise ValueError("frequency must be positive and increasing")
     waves = {}
     for name, values in (("v1_fwd", v1_fwd), ("v2_fwd", v2_fwd), ("v1_rev", v1_rev), ("v2_rev", v2_rev)):
-        waves[name] = _finite(name, values, dtype=complex)
+        waves[name] = finite_vector(name, values, dtype=complex)
         if waves[name].size != freq.size:
             raise ValueError(f"{name} has {waves[name].size} points, frequency has {freq.size}")
     if not (math.isfinite(emf) and emf > 0):
@@ -180,8 +181,8 @@ def noise_figure(freq, inoise_density, temp_c, r_source=50.0, f_lo=3.1e9, f_hi=1
     (noisy=0 on an ngspice R). A factor below 1 means that a noise source is missing (or the
     temperature is wrong) and raises ValueError.
     """
-    freq = _finite("frequency", freq)
-    density = _finite("inoise_density", inoise_density)
+    freq = finite_vector("frequency", freq)
+    density = finite_vector("inoise_density", inoise_density)
     if density.size != freq.size:
         raise ValueError(f"inoise_density has {density.size} points, frequency has {freq.size}")
     kelvin = temp_c + ZERO_CELSIUS
