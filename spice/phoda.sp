@@ -45,39 +45,39 @@ xln4    xa4 xb4 ind_q10 l=0.62n
 * ----------------------------------------------------------------------------
 * Gate line, vb1 fed at its termination
 * ----------------------------------------------------------------------------
-xcin    rf_in g0  cap_cmim w=57.7u l=57.7u m=1
+xcin    rf_in g0  cap_cmim w=57.7u l=57.7u m=1   $ 5 pF DC block, 10 ohm at 3.1 GHz
 xlg0    g0  g1    ind_q10 l=0.363n
 xlg1    g1  g2    ind_q10 l=0.725n
 xlg2    g2  g3    ind_q10 l=0.725n
 xlg3    g3  gt    ind_q10 l=0.363n
-xpg1    g1  vss   cap_cmim w=8.56u l=8.56u m=1
+xpg1    g1  vss   cap_cmim w=8.56u l=8.56u m=1   $ 110 fF pads M1 to 270 fF a section
 xpg2    g2  vss   cap_cmim w=8.56u l=8.56u m=1
 xpg3    g3  vss   cap_cmim w=8.56u l=8.56u m=1
-xrgt    gt  gtc   vss rppd w=20u l=3.6u m=1 b=0
-xcgt    gtc vss   cap_cmim w=57.7u l=57.7u m=1
-xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0
+xrgt    gt  gtc   vss rppd w=20u l=3.6u m=1 b=0  $ 50 ohm termination
+xcgt    gtc vss   cap_cmim w=57.7u l=57.7u m=1   $ 5 pF keeps vb1 off the termination
+xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0 $ 5 kohm, 100 times the line
 
 * ----------------------------------------------------------------------------
 * Drain line, fed through the choke at the gc1 end
 * ----------------------------------------------------------------------------
 xlch    vdd dt    ind_q10 l=5n
-xrdt    dt  dtc   vss rppd w=20u l=3.6u m=1 b=0
-xcdt    dtc vss   cap_cmim w=57.7u l=57.7u m=1
+xrdt    dt  dtc   vss rppd w=20u l=3.6u m=1 b=0  $ 50 ohm reverse termination
+xcdt    dtc vss   cap_cmim w=57.7u l=57.7u m=1   $ 5 pF, no DC in the termination
 xld0    dt  d1    ind_q10 l=0.378n
 xld1    d1  d2    ind_q10 l=0.755n
 xld2    d2  d3    ind_q10 l=0.755n
 xld3    d3  d0    ind_q10 l=0.378n
-xpd1    d1  vss   cap_cmim w=8.98u l=8.98u m=1
+xpd1    d1  vss   cap_cmim w=8.98u l=8.98u m=1   $ 121 fF pads M3 to the gate line's L C
 xpd2    d2  vss   cap_cmim w=8.98u l=8.98u m=1
 xpd3    d3  vss   cap_cmim w=8.98u l=8.98u m=1
-xcout   d0  rf_out cap_cmim w=57.7u l=57.7u m=1
+xcout   d0  rf_out cap_cmim w=57.7u l=57.7u m=1  $ 5 pF DC block
 
 * ----------------------------------------------------------------------------
 * Detector taps: 20 fF at the input, 1/4.5 divider at the output
 * ----------------------------------------------------------------------------
-xcti    g0  tin   cap_cmim w=3.65u l=3.65u m=1
-xcto    d0  tout  cap_cmim w=2.0u  l=2.0u  m=1
-xcpo    tout vss  cap_cmim w=3.16u l=3.16u m=1
+xcti    g0  tin   cap_cmim w=3.65u l=3.65u m=1   $ 20 fF, the most a tap may add
+xcto    d0  tout  cap_cmim w=2.0u  l=2.0u  m=1   $ 6 fF over 21 fF, 1/4.5 at nominal gain
+xcpo    tout vss  cap_cmim w=3.16u l=3.16u m=1   $ 15 fF, with the detector's 6 fF
 xdin    vdd vss tin  det_in  nb_det env_det
 xdout   vdd vss tout det_out nb_det env_det
 
@@ -85,7 +85,7 @@ xdout   vdd vss tout det_out nb_det env_det
 * Test path
 * ----------------------------------------------------------------------------
 xcmp    vdd vss iref vcm ten nb_cmp cmp_raw comparator
-xrxa    xa2 xatap vss rppd w=0.5u l=38.9u m=1 b=0
+xrxa    xa2 xatap vss rppd w=0.5u l=38.9u m=1 b=0 $ 20 kohm keeps the mux off the RF node
 xmux    vdd vss det_out det_in vb2 xatap s0 s1 ten amux_out amux
 
 .ends phoda
