@@ -119,9 +119,10 @@ The search ended at 1111 at slow, because no code reached the 5.0 mA target.
 M2 had 0.26 to 0.29 V of VDS at slow, close to VDSsat, so the stack current
 compressed. The mirror diode sits at VDS = VGS and does not see this, and the
 untrimmed cell current was 14.5% low. The booster load was cut to 100 ohm (a
-drop of 0.05 V) and the booster widened to 24 um. The search now ends on
-code 14 at slow with 3.2% error. Both results come from ``trim`` at slow, on
-the schematic.
+drop of 0.05 V) and the booster widened to 24 um. The search then ended on
+code 14 at slow with 3.2% error, and with the present sizes it ends on
+code 14 within 1.5%. All results come from ``trim`` at slow, on the
+schematic.
 
 2.2 Tester clamp leakage at 85 C
 --------------------------------
@@ -214,3 +215,38 @@ moderate inversion (gm/Id about 22/V at 10 uA) and the input tap loads the
 line node through 3.1 kohm. The ratio of the two rises still reads the gain
 within 0.33 dB of the AC S21 at every corner after the calibration at tt.
 The figures come from ``testmode`` and ``det_law`` on the schematic.
+
+
+4. Benches and models
+=====================
+
+4.1 Parameter without pi
+------------------------
+
+The first inductor model wrote w0 as 2*pi*6e9 in a .param line, and every
+inductor failed to evaluate, because ngspice's parameter parser knows no pi.
+w0 is now written as a number. The failure was seen in the first scratch run
+of the amplifier.
+
+4.2 Comparison read as a redirect
+---------------------------------
+
+The first ``trim`` deck compared levels with ">" in its .control block,
+which ngspice takes as an output redirect, so every run failed with
+"ambiguous output redirect". The comparisons use the gt operator now.
+
+4.3 S21 read as the port voltage
+--------------------------------
+
+The first whole-circuit AC check printed 20 log10 of the output port voltage
+instead of S21 = 2 v(rf_out), so it read 6 dB low (4.8 in place of 10.8 dB
+at 6 GHz). The measurement code takes S21 from the port voltages by its
+tested formula, and no bench prints a raw port voltage as a gain.
+
+4.4 Replica model of the logic bench
+------------------------------------
+
+When the DAC moved to 26 + code units, the case bench of the trim logic
+still modelled the replica as 28 + code, and its two boundary cases failed
+(1010 and 1001 in place of 1000 and 0111). The model and the boundary
+references (33.49 and 33.51 units) now follow the DAC.

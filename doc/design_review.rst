@@ -38,8 +38,9 @@ coverage as it stands.
        termination and the choke are placed at the gc1 end. The drain-line
        loss was added to the gain budget.
      - ``sparam`` (s21_avg_db, s21_flat_db) at every corner, with s12_max_db
-       printed beside S21. At tt S12 is about -43 dB while S21 is 11.3 dB at
-       6 GHz, which shows the forward wave at rf_out.
+       printed beside S21. In ``sparam`` at tt (schematic) S12 is at most
+       -44.4 dB while S21 is 11.5 dB at 6 GHz, which shows the forward wave
+       at rf_out.
    * - 2
      - **Search rounds down.** Keeping a bit while the replica was below the
        reference ended the search on the largest code under the target, with
@@ -191,7 +192,8 @@ table.
      - The cell current is I = I_u (26 + code) with the target at 33 units
        (code 0111), so codes 1 to 14 correct an untrimmed error of -18.5% to
        +24.5%.
-     - ``trim`` (bias_trimmed, whose search at slow ends on code 14) and
+     - ``trim`` (bias_trimmed, whose search at slow ends on code 14 within
+       1.5%, schematic) and
        bias_untrimmed.
    * - C
      - **Extraction drops rfmode=1.** The extracted M1, M2 and M3 would be

@@ -34,20 +34,20 @@ xcore   vdd vss g1 g2 g3 d1 d2 d3 n1a n1b n2a n2b n3a n3b
 * ----------------------------------------------------------------------------
 * Cell inductors (Lm series peaking, Ln at the regulated node)
 * ----------------------------------------------------------------------------
-xlm1    n1a n1b ind_q10 l=1.64n
+xlm1    n1a n1b ind_q10 l=1.64n   $ series peaking of RL1 with the M2 gate
 xlm2    n2a n2b ind_q10 l=1.64n
 xlm3    n3a n3b ind_q10 l=1.64n
-xln1    xa1 xb1 ind_q10 l=0.62n
+xln1    xa1 xb1 ind_q10 l=0.62n   $ peaks the regulated node to 10 GHz
 xln2    xa2 xb2 ind_q10 l=0.62n
 xln3    xa3 xb3 ind_q10 l=0.62n
-xln4    xa4 xb4 ind_q10 l=0.62n
+xln4    xa4 xb4 ind_q10 l=0.62n   $ replica's own Ln, same xa as the cells
 
 * ----------------------------------------------------------------------------
 * Gate line, vb1 fed at its termination
 * ----------------------------------------------------------------------------
 xcin    rf_in g0  cap_cmim w=57.7u l=57.7u m=1   $ 5 pF DC block, 10 ohm at 3.1 GHz
-xlg0    g0  g1    ind_q10 l=0.363n
-xlg1    g1  g2    ind_q10 l=0.725n
+xlg0    g0  g1    ind_q10 l=0.363n  $ half section
+xlg1    g1  g2    ind_q10 l=0.725n  $ 50 ohm with 270 fF a section
 xlg2    g2  g3    ind_q10 l=0.725n
 xlg3    g3  gt    ind_q10 l=0.363n
 xpg1    g1  vss   cap_cmim w=8.56u l=8.56u m=1   $ 110 fF pads M1 to 270 fF a section
@@ -60,11 +60,11 @@ xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0 $ 5 kohm, 100 times the line
 * ----------------------------------------------------------------------------
 * Drain line, fed through the choke at the gc1 end
 * ----------------------------------------------------------------------------
-xlch    vdd dt    ind_q10 l=5n
+xlch    vdd dt    ind_q10 l=5n      $ 188 ohm at 6 GHz, 0.14 V drop at 15 mA
 xrdt    dt  dtc   vss rppd w=20u l=3.6u m=1 b=0  $ 50 ohm reverse termination
 xcdt    dtc vss   cap_cmim w=57.7u l=57.7u m=1   $ 5 pF, no DC in the termination
-xld0    dt  d1    ind_q10 l=0.378n
-xld1    d1  d2    ind_q10 l=0.755n
+xld0    dt  d1    ind_q10 l=0.378n  $ half section
+xld1    d1  d2    ind_q10 l=0.755n  $ L C equal to the gate line's
 xld2    d2  d3    ind_q10 l=0.755n
 xld3    d3  d0    ind_q10 l=0.378n
 xpd1    d1  vss   cap_cmim w=8.98u l=8.98u m=1   $ 121 fF pads M3 to the gate line's L C

@@ -34,9 +34,9 @@ T {MW2 switch, code2} 1650 -20 0 0 0.2 0.2 {}
 T {MD3 binary leg, 8 units} 2050 180 0 0 0.2 0.2 {}
 T {MW3 switch, code3} 2050 -20 0 0 0.2 0.2 {}
 T {MPD DAC diode, I_u (26 + code)} 50 -320 0 0 0.2 0.2 {}
-T {MO1 copy into the vb1 diode} 450 -620 0 0 0.2 0.2 {}
-T {MO2 copy into the vb2 diode} 850 -620 0 0 0.2 0.2 {}
-T {MO4 copy into the vb4 diode} 1250 -620 0 0 0.2 0.2 {}
+T {MO1 copy into the vb1 diode, 62 / 16 gives M1 5 mA, 10% over 4.5 mA for gain at fast} 450 -620 0 0 0.2 0.2 {}
+T {MO2 copy into the vb2 diode, 74 / 16 sets 5.0 mA in M2 at code 0111} 850 -620 0 0 0.2 0.2 {}
+T {MO4 copy into the vb4 diode, 8 / 16 sets 0.5 mA in M4} 1250 -620 0 0 0.2 0.2 {}
 T {MV1 as M1 (2 um fingers, L 0.13), cell / diode = 35 / ng} 450 -420 0 0 0.2 0.2 {}
 T {MV2 as M2 (5 um fingers, L 0.2), cell / diode = 16 / ng} 850 -420 0 0 0.2 0.2 {}
 T {MV4 as M4 (2 um fingers, L 0.13), cell / diode = 12 / ng} 1250 -420 0 0 0.2 0.2 {}
