@@ -98,6 +98,26 @@ crossings: build
 boundary: build
 	-signoff sim signoff/phoda.toml trim --corner tt --samples 0 --at iref_ma=5.09,5.095
 
+# Trim search with the 20 mismatch samples at the two slow corners, where
+# the untrimmed current sits lowest in the window
+.PHONY: trim-mismatch
+
+trim-mismatch: build
+	-signoff sim signoff/phoda.toml trim --corner slow,slow_hot --samples 20 -j 4 --out build/signoff/trim_mismatch
+
+# A part trimmed once: the code found by the search at tt is held at every
+# corner. The search's row may miss, so only the code is checked.
+DRIFT_CORNERS   := tt,slow,slow_hot,fast,fast_cold
+DRIFT_RUNS      := build/signoff/drift
+
+.PHONY: drift
+
+drift: build
+	-signoff sim signoff/phoda.toml trim --corner tt --samples 0 --out $(DRIFT_RUNS)/search
+	code=$$($(PYTHON) benches/drift.py --found $(DRIFT_RUNS)/search/spec/trim/tt/run.log) && \
+	signoff sim signoff/phoda.toml drift --corner $(DRIFT_CORNERS) --samples 0 -j 2 \
+	    --at hold_code=$$code --out $(DRIFT_RUNS)/held
+
 # ----------------------------------------------------------------------------
 # Detector calibration
 # ----------------------------------------------------------------------------
@@ -109,3 +129,56 @@ boundary: build
 calibrate: netlists rtl
 	PHODA_CALIBRATE=1 PHODA_CALIBRATION_FILE=benches/detector_cal.txt \
 	signoff sim signoff/phoda.toml testmode --corner tt
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS    := bias_mirror gain_cell
+
+.PHONY: layout layout-figure
+
+build: layout
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic reports a script error on its console and still exits 0, so its log
+# is searched. It writes rppd without EXTBlock, which is added afterwards.
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	@! grep -n 'Error parsing' build/layout/$*.log || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+	klayout -b -rd gds=$@ -r layout/extblock.py
+
+# Figure of the drawn gain cell for the documents
+.PHONY: gain-cell-figure
+layout-figure: gain-cell-figure
+gain-cell-figure: build/layout/gain_cell.gds
+	klayout -zz -rd gds=$< -rd png=doc/gain_cell_layout.png -r doc/layout_figure.py
+
+# ----------------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------------
+
+# The whole-circuit benches simulate the drawn leaves from Magic's extraction
+# with the parallel fingers of each transistor merged, which gives the same
+# results with a tenth of the devices.
+.PHONY: extract
+
+# M2 and M3, whose matching to the replica sets the trimmed current, are
+# merged into four devices each, so that their mismatch draws average.
+MERGE_gain_cell := --groups ng2=4 --groups ng3s=4
+
+build: extract
+extract: $(LAYOUTS:%=build/extracted/%_merged.spice)
+
+build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py $(MERGE_$*) build/extracted/$*.spice build/xschem/$*.spice > $@.tmp
+	mv $@.tmp $@
+
+# Figure of the drawn mirror for the documents
+layout-figure: build/layout/bias_mirror.gds
+	klayout -zz -rd gds=$< -rd png=doc/bias_mirror_layout.png -r doc/layout_figure.py

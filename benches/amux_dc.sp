@@ -114,5 +114,8 @@ echo "sel_err_max = $&sel_err_max"
 
 * disabled
 meas tran vout_disabled find v(d_out) at=1990n
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc
 .end

@@ -43,9 +43,9 @@ Vhalf    ihalf 0     pwl(0 0.9  3u 0.9  3.001u 0.8  4u 0.8  4.001u {vdd-0.14}
 XRg1     vb1   g1    vss rppd w=1e-6 l=38e-6 m=1 b=0
 XRg2     vb2   g2    vss rppd w=1e-6 l=38e-6 m=1 b=0
 XRg4     vb4   g4    vss rppd w=1e-6 l=38e-6 m=1 b=0
-XM1      d1    g1    vss vss sg13_lv_nmos w=70u  l=0.13u ng=35 rfmode=1
-XM2      d2    g2    vss vss sg13_lv_nmos w=80u  l=0.20u ng=16 rfmode=1
-XM4      d4    g4    vss vss sg13_lv_nmos w=24u  l=0.13u ng=12
+XM1      d1    g1    vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=27 rfmode=1
+XM2      d2    g2    vss vss sg13_lv_nmos w=6.5u l=0.13u ng=1 m=16 rfmode=1
+XM4      d4    g4    vss vss sg13_lv_nmos w=12u  l=0.13u ng=6
 Vd1      d1    0     0.9
 Vd2      d2    0     0.45
 Vd4      d4    0     1.0
@@ -110,6 +110,7 @@ let i_m2_code7_ma    = -im2_7 * 1e3
 let i_m4_code7_ma    = -im4_7 * 1e3
 let i_m2_code0_ma    = -im2_0 * 1e3
 let i_m2_code15_ma   = -im2_15 * 1e3
+let i_m2_code7_err_pct = (i_m2_code7_ma / 5.0 - 1) * 100
 let ihalf_0v9_ua     = ih09 * 1e6
 let ihalf_0v8_ua     = ih08 * 1e6
 let ihalf_vcm_ua     = ih_cm * 1e6
@@ -140,6 +141,7 @@ echo "i_m2_code7_ma = $&i_m2_code7_ma"
 echo "i_m4_code7_ma = $&i_m4_code7_ma"
 echo "i_m2_code0_ma = $&i_m2_code0_ma"
 echo "i_m2_code15_ma = $&i_m2_code15_ma"
+echo "i_m2_code7_err_pct = $&i_m2_code7_err_pct"
 echo "ihalf_0v9_ua = $&ihalf_0v9_ua"
 echo "ihalf_0v8_ua = $&ihalf_0v8_ua"
 echo "ihalf_vcm_ua = $&ihalf_vcm_ua"
@@ -156,6 +158,9 @@ echo "nb_det_v = $&nb_det_v"
 echo "nb_cmp_v = $&nb_cmp_v"
 echo "idd_test_ma = $&idd_test_ma"
 echo "idd_normal_ma = $&idd_normal_ma"
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc
 
 .end

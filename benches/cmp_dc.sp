@@ -118,6 +118,9 @@ echo "out_low_cm1v2_v = $&o0_3"
 echo "out_en_low_cm0v9_v = $&off_1"
 echo "out_en_low_cm1v05_v = $&off_2"
 echo "out_en_low_cm1v2_v = $&off_3"
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc
 
 .end

@@ -124,5 +124,8 @@ echo "tau_hold = $&tau_hold"
 * law error, 25 mV against 5 mV
 let law_err_db = 10 * log10(($dv_25mv / $amp_25mv^2) / ($dv_5mv / $amp_5mv^2))
 echo "law_err_db = $&law_err_db"
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc
 .end

@@ -16,4 +16,7 @@ let p_mw = p_avg*1000
 let search_done = done_v gt 0.5*v(vdd)[0]
 let normal_mode = ten_v lt 0.5*v(vdd)[0]
 print p_mw search_done normal_mode
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -111,8 +110,6 @@ def main():
 
     print(f"pm_deg = {min(margins):.4g}")
     print(f"loop_gain_max_db = {max(peaks):.4g}")
-    ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time {ngspice.ru_utime + ngspice.ru_stime:.1f} s")
     return 0
 
 

@@ -82,6 +82,9 @@ print code_found
 print range_err_end
 print done_time_us
 print search_time_us
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc
 
 .end

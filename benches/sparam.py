@@ -3,12 +3,14 @@
 # sparam.py             S-parameters, stability and noise at the found code
 # ============================================================================
 
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from phoda import benchkit, rf                      # noqa: E402
+from phoda.rfdevices import NetlistError, check_gain_cell  # noqa: E402
 from phoda.spicedata import read_wrdata             # noqa: E402
 
 CELLS = (1, 2, 3)
@@ -42,6 +44,51 @@ wrdata noise.txt inoise_spectrum
 """
 
 
+# For the booster figure, M4's gate is moved to a node that holds ng4's DC
+# level through 1 Mohm and is AC-grounded by 1 nF, in a copy of the cell
+# netlist. CB and RB4 stay on ng4, so xa keeps its load.
+BOOSTER_OFF_BODY = """
+vs1     s1 0 dc 0 ac {a1}
+rs1     s1 rf_in 50
+vs2     s2 0 dc 0 ac {a2}
+rs2     s2 rf_out 50
+.param a1=1 a2=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 76 3.1e9 10.6e9
+wrdata booster_off_forward.txt v(rf_in) v(rf_out)
+alterparam a1=0
+alterparam a2=1
+reset
+ac lin 76 3.1e9 10.6e9
+wrdata booster_off_reverse.txt v(rf_in) v(rf_out)
+.endc
+"""
+
+
+def booster_grounded(text):
+    """Cell netlist text with M4's gate of gain_cell held at ng4's DC level and AC-grounded."""
+    match = re.search(r"^\.subckt\s+gain_cell\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise benchkit.BenchError("no gain_cell in the cell netlist")
+    block, count = re.subn(r"^(\S+\s+\S+\s+)ng4(\s+\S+\s+\S+\s+sg13_lv_nmos\b)", r"\1ng4_held\2",
+                           match[0], flags=re.M | re.I)
+    if count == 0:
+        raise benchkit.BenchError("gain_cell has no transistor with its gate on ng4")
+    block = re.sub(r"^\.ends\b", "rbooster_hold ng4 ng4_held 1meg\ncbooster_ground ng4_held vss 1n\n.ends",
+                   block, count=1, flags=re.M | re.I)
+    return text[:match.start()] + block + text[match.end():]
+
+
+def measured_net(folder, stem):
+    forward = read_wrdata(folder / f"{stem}_forward.txt", ["v(rf_in)", "v(rf_out)"])
+    reverse = read_wrdata(folder / f"{stem}_reverse.txt", ["v(rf_in)", "v(rf_out)"])
+    return rf.sparams_from_ac(forward["frequency"], forward["v(rf_in)"], forward["v(rf_out)"],
+                              reverse["v(rf_in)"], reverse["v(rf_out)"])
+
+
 def headroom_lines():
     lines = []
     for cell in CELLS:
@@ -53,6 +100,14 @@ def headroom_lines():
 
 def main():
     env = benchkit.environment()
+    cells = env["netlist"].read_text()
+    try:
+        rf_devices, extracted = check_gain_cell(cells)
+    except NetlistError as error:
+        raise benchkit.BenchError(f"gain_cell: {error}") from error
+    print(f"rf_devices = {rf_devices}")
+    print(f"gain_cell_extracted = {int(extracted)}")
+
     code, range_err, _ = benchkit.search(env)
     print(f"code = {code}")
     print(f"range_error = {int(range_err)}")
@@ -74,6 +129,16 @@ def main():
     figures["nf_max_db"] = rf.noise_figure(noise["frequency"], noise["inoise_spectrum"], env["temp"])
     for frequency, name in ((3.1e9, "s21_3g1_db"), (6e9, "s21_6g_db"), (10.6e9, "s21_10g6_db")):
         figures[name] = rf.s21_db_at(net, frequency)
+
+    off_env = dict(env, netlist=env["dir"] / "cells_booster_off.spice")
+    off_env["netlist"].write_text(booster_grounded(cells))
+    body = benchkit.normal_mode(code, env["vdd"]) + BOOSTER_OFF_BODY
+    text = benchkit.deck(off_env, f"S21 with the booster input AC-grounded at {env['corner']}", body, ["spice/phoda.sp"])
+    benchkit.run(off_env, "sparam_booster_off", text)
+    off = measured_net(env["dir"], "booster_off")
+    figures["s21_10g6_booster_off_db"] = rf.s21_db_at(off, 10.6e9)
+    figures["s21_avg_booster_off_db"] = rf.band_figures(off)["s21_avg_db"]
+    figures["booster_gain_10g6_db"] = figures["s21_10g6_db"] - figures["s21_10g6_booster_off_db"]
     benchkit.print_figures(figures)
     return 0
 

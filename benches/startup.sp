@@ -60,6 +60,9 @@ if second_pp > ripple_pct
 end
 echo "iref_ua = $&iref_ua"
 echo "ripple_pct = $&ripple_pct"
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc
 
 .end

@@ -6,7 +6,6 @@
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from phoda import benchkit, rf                      # noqa: E402
 from phoda.spicedata import read_wrdata             # noqa: E402
-from phoda.tone import settled_mean, tone_amplitude, window_mean  # noqa: E402
+from phoda.tone import settled_level, settled_mean, time_constant, tone_amplitude, window_mean  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CALIBRATION = ROOT / "benches" / "detector_cal.txt"
@@ -22,19 +21,28 @@ CALIBRATION = ROOT / "benches" / "detector_cal.txt"
 # Tone and read timeline (s)
 FREQUENCY  = 6e9
 EMF        = 2 * math.sqrt(2 * 50 * 10 ** (-25 / 10) * 1e-3)   # -25 dBm into 50 ohm
-T_TONE     = 5.6e-6
-T_STOP     = 5.94e-6
-GAIN_START = 5.65e-6
-DONE_TIME  = 4.0e-6
-AVERAGE    = 40e-9
+FIRST      = 10e-9
+WAIT       = 1e-6
+SLOT       = 50e-9
+GUARD      = 20e-9
+GAIN_DELAY = 20e-9
 
-# Mux reads as (name, channel, start, end, waited). A read that is not
-# waited for is extrapolated from the end of its slot.
+# Read arithmetic (s)
+AVERAGE    = 50e-9
+TAU_START  = 100e-9
+TAU_WIDTH  = 50e-9
+PIECE      = 5e-9
+
+# Mux reads in their order as (name, channel, tone on). A read with the
+# tone off is waited for, and its settling gives the meter's time constant
+# on that channel. A read with the tone on follows one with the tone off on
+# the same channel, so no switch falls in it, and its level is fitted with
+# that time constant from GUARD after the tone starts.
 READS = (
-    ("in_off",  1, 4.0e-6, 4.8e-6, True),
-    ("out_off", 0, 4.8e-6, 5.6e-6, True),
-    ("out_on",  0, 5.6e-6, 5.77e-6, False),
-    ("in_on",   1, 5.77e-6, 5.94e-6, False),
+    ("in_off",  1, False),
+    ("in_on",   1, True),
+    ("out_off", 0, False),
+    ("out_on",  0, True),
 )
 
 # Limits on the reads, as fractions of the smaller detector rise, and on
@@ -44,51 +52,19 @@ EXTRAPOLATE_LIMIT  = 0.03
 TRAN_AC_LIMIT      = 0.3
 
 # ----------------------------------------------------------------------------
-# Decks
+# Deck of the tone run
 # ----------------------------------------------------------------------------
 
-TRAN_BODY = """
-* test mode held to the end of the run
-.param t_off = 100u
-
-* Trapezoidal integration for this run. With the trim logic in the deck the
-* tone takes about 85 steps a period under gear and 57 under trap, whatever
-* trtol is, and trap does not damp the tone.
-.option method=trap
-
-vrf     rfsrc 0 sin(0 {emf} {frequency} {t_tone})
-{selects}
-
-.save v(rfsrc) v(rf_out) v(amux_out) v(test_en) v(done) v(range_err)
-+ v(code_in0) v(code_in1) v(code_in2) v(code_in3)
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.5n {t_stop} 0 1n
-meas tran code0 find v(code_in0) at={t_last}
-meas tran code1 find v(code_in1) at={t_last}
-meas tran code2 find v(code_in2) at={t_last}
-meas tran code3 find v(code_in3) at={t_last}
-meas tran range_v find v(range_err) at={t_last}
-meas tran test_v find v(test_en) at={t_last}
-meas tran done_v find v(done) at={done_time}
-print code0 code1 code2 code3 done_v range_v test_v
-wrdata tran.txt v(rfsrc) v(rf_out) v(amux_out)
-.endc
-"""
-
-AC_BODY = """
+TONE_BODY = """
 vsup    vsup 0 {{vdd}}
 rsup    vsup vdd 0.1
 {codes}
 vten    ten  0 {{vdd}}
-rsel0   0 sel0 50
-rsel1   0 sel1 50
+{selects}
 xdut    vdd 0 rf_in rf_out iref ten sel0 sel1 amux_out
 +       code_in0 code_in1 code_in2 code_in3 cmp phoda
 
-* tester reference and meter as in the transient
+* tester reference and meter as in tester.sp
 iiref   0 iref 5m
 rtester iref 0 1meg
 ctester iref 0 10p
@@ -98,27 +74,47 @@ vclamp  vclamp 0 {{vdd}}
 rmeter  amux_out 0 1meg
 cmeter  amux_out 0 10p
 
-vs1     s1 0 dc 0 ac 1
-rs1     s1 rf_in 50
-rload   rf_out 0 50
+* tone in bursts behind 50 ohm
+{tone}
+rrfin   rfsrc rf_in 50
+rrfout  rf_out 0 50
+
+* Trapezoidal integration, because gear damps the tone. The step is left to
+* the error control, which takes about 25 steps a period with the tone on
+* and grows to the 1 ns limit between the bursts.
+.option method=trap
+
+.save v(rfsrc) v(rf_out) v(amux_out)
 
 .control
 set wr_singlescale
 set wr_vecnames
-op
 ac lin 1 {frequency} {frequency}
 wrdata ac.txt v(rf_out)
+tran 0.5n {t_stop} 0 1n
+wrdata tran.txt v(rfsrc) v(rf_out) v(amux_out)
 .endc
 """
 
 
-def select_sources():
-    """Mux selects from the host, behind 50 ohm with 1 ns edges."""
+def timeline(slot=SLOT):
+    """Each read as (name, channel, start, end, tone on), from the first switch of the mux."""
+    slots = []
+    start = FIRST
+    for name, channel, tone in READS:
+        end = start + (slot if tone else WAIT)
+        slots.append((name, channel, start, end, tone))
+        start = end
+    return slots
+
+
+def select_sources(slots):
+    """Mux selects from the host, behind 50 ohm with 1 ns edges. Channel 0 is selected at the operating point."""
     lines = []
     for bit in range(2):
         points = ["0 0"]
         level = 0
-        for _, channel, start, _, _ in READS:
+        for _, channel, start, _, _ in slots:
             wanted = channel >> bit & 1
             if wanted != level:
                 points.append(f"{start:.6g} {{vdd*{level}}} {start + 1e-9:.6g} {{vdd*{wanted}}}")
@@ -129,14 +125,34 @@ def select_sources():
     return "\n".join(lines)
 
 
-def tester_text(env):
-    """tester.sp flattened, with the host's select drivers taken out."""
-    text = benchkit.flatten(ROOT / "benches" / "tester.sp", env["dir"])
-    for name in ("rsel0", "rsel1"):
-        text, count = re.subn(rf"(?m)^{name}\s.*$", "", text)
-        if count != 1:
-            raise benchkit.BenchError(f"tester.sp: expected one {name} line, found {count}")
-    return text
+def tone_sources(slots):
+    """Series sines, one pair for each read with the tone on.
+
+    Each burst starts at zero phase, and a sine of opposite sign starting a
+    whole number of periods later cancels it, so the tone starts and stops
+    without a step. The first source carries the AC stimulus of 1 V.
+    """
+    bursts = [(start, end) for _, _, start, end, tone in slots if tone]
+    lines = []
+    node = "rfsrc"
+    for index, (start, end) in enumerate(bursts):
+        periods = (end - start) * FREQUENCY
+        if abs(periods - round(periods)) > 1e-6:
+            raise benchkit.BenchError(f"tone burst of {periods:.4f} periods, not a whole number")
+        stimulus = " ac 1" if index == 0 else ""
+        middle = f"tone{index}"
+        after = "0" if index == len(bursts) - 1 else f"tone{index}b"
+        lines.append(f"vtone{index}a {node} {middle} dc 0{stimulus} sin(0 {EMF:.6g} {FREQUENCY:g} {start:.6g})")
+        lines.append(f"vtone{index}b {middle} {after} dc 0 sin(0 {-EMF:.6g} {FREQUENCY:g} {end:.6g})")
+        node = after
+    return "\n".join(lines)
+
+
+def tone_deck(env, code, slots):
+    body = TONE_BODY.format(codes=benchkit.code_sources(code, env["vdd"]), selects=select_sources(slots),
+                            tone=tone_sources(slots), frequency=FREQUENCY, t_stop=slots[-1][3])
+    return benchkit.deck(env, f"tone and mux reads in test mode at {env['corner']}, code {code}", body,
+                         ["spice/phoda.sp"])
 
 
 # ----------------------------------------------------------------------------
@@ -185,63 +201,75 @@ def calibration_mode():
 # Measurements
 # ----------------------------------------------------------------------------
 
-def mux_reads(record):
-    """Settled mux reads, the largest extrapolation of a waited read, and the extrapolation check.
+def mux_reads(record, slots):
+    """Settled mux reads, the meter time constants, the largest correction of a waited read and the check.
 
-    The read settles on the meter's 10 pF with one time constant near
-    140 ns, so every read is taken as the level that three means at the
-    end of its slot tend to. The check extrapolates the first read from the
-    same time after its switch as the short slots and compares it with the
-    value at the end of its long slot.
+    The meter settles with one time constant near 140 ns. A waited read is
+    the level that three means at the end of its slot tend to, and its
+    correction is how far that lies from the last mean. The check fits the
+    first waited read over the same part of its slot as a read with the
+    tone on, and compares it with the waited level. Note that this is
+    harder than a read with the tone on, because a switch kicks the meter.
     """
     time, level = record["time"], record["v(amux_out)"]
-    reads, corrections = {}, {}
-    for name, _, _, end, waited in READS:
-        reads[name] = settled_mean(time, level, end, AVERAGE)
-        if waited:
+    reads, corrections, taus = {}, {}, {}
+    for name, channel, start, end, tone in slots:
+        if tone:
+            if channel not in taus:
+                raise benchkit.BenchError(f"read {name} has no waited read on channel {channel} before it")
+            reads[name] = settled_level(time, level, start + GUARD, end, taus[channel], PIECE)
+        else:
+            reads[name] = settled_mean(time, level, end, AVERAGE)
             corrections[name] = reads[name] - window_mean(time, level, end - AVERAGE, end)
-    name, _, start, _, _ = READS[0]
-    short = min(end - start for _, _, start, end, waited in READS if not waited)
-    check = settled_mean(time, level, start + short, AVERAGE) - reads[name]
-    return reads, corrections, check
+            taus[channel] = time_constant(time, level, start + TAU_START, TAU_WIDTH)
+    name, channel, start, _, _ = next(read for read in slots if not read[4])
+    short = min(end - start for _, _, start, end, tone in slots if tone)
+    check = settled_level(time, level, start + GUARD, start + short, taus[channel], PIECE) - reads[name]
+    return reads, taus, corrections, check
 
 
-def transient(env):
-    body = TRAN_BODY.format(emf=EMF, frequency=FREQUENCY, t_tone=T_TONE, t_stop=T_STOP,
-                            t_last=T_STOP - 1e-9, done_time=DONE_TIME, selects=select_sources())
-    text = benchkit.deck(env, f"test mode at {env['corner']}", tester_text(env) + "\n" + body)
-    log = benchkit.run(env, "testmode_tran", text)
+def tran_gain(record, slots):
+    """Gain in dB of the tone at rf_out over the last burst, from GAIN_DELAY after it starts."""
+    _, _, start, end, _ = [read for read in slots if read[4]][-1]
+    time = record["time"]
+    source = tone_amplitude(time, record["v(rfsrc)"], FREQUENCY, start + GAIN_DELAY, end)
+    output = tone_amplitude(time, record["v(rf_out)"], FREQUENCY, start + GAIN_DELAY, end)
+    if abs(abs(source) - EMF) > 0.01 * EMF:
+        raise benchkit.BenchError(f"tone at the source is {abs(source) * 1e3:.4g} mV, expected {EMF * 1e3:.4g} mV")
+    return 20 * math.log10(2 * abs(output) / abs(source))
 
-    level = benchkit.values(log, ["code0", "code1", "code2", "code3", "done_v", "range_v", "test_v"])
-    half = env["vdd"] / 2
-    if level["done_v"] < half:
-        raise benchkit.BenchError("testmode_tran: the search did not end")
-    if level["test_v"] < half:
-        raise benchkit.BenchError("testmode_tran: test_en fell before the last read")
-    code = sum(1 << bit for bit in range(4) if level[f"code{bit}"] > half)
-    record = read_wrdata(env["dir"] / "tran.txt", ["v(rfsrc)", "v(rf_out)", "v(amux_out)"])
-    return code, level["range_v"] > half, record
+
+def ac_gain(path):
+    ac = read_wrdata(path, ["v(rf_out)"])
+    if ac["frequency"].size != 1 or abs(ac["frequency"][0] - FREQUENCY) > 1:
+        raise benchkit.BenchError("no single AC point at 6 GHz")
+    return 20 * math.log10(2 * abs(ac["v(rf_out)"][0]))
 
 
 def main():
     env = benchkit.environment()
     calibrating = calibration_mode()
-    code, range_err, record = transient(env)
+
+    # search with the logic acting
+    code, range_err, _ = benchkit.search(env)
     print(f"code = {code}")
     print(f"range_error = {int(range_err)}")
 
-    # gain in the transient
-    time = record["time"]
-    source = tone_amplitude(time, record["v(rfsrc)"], FREQUENCY, GAIN_START, T_STOP)
-    output = tone_amplitude(time, record["v(rf_out)"], FREQUENCY, GAIN_START, T_STOP)
-    if abs(source) < EMF / 2:
-        raise benchkit.BenchError(f"tone at the source is {abs(source) * 1e3:.4g} mV, expected {EMF * 1e3:.4g} mV")
-    gain_db = 20 * math.log10(2 * abs(output) / abs(source))
+    # tone and reads at the found code
+    slots = timeline()
+    benchkit.run(env, "tone", tone_deck(env, code, slots))
+    record = read_wrdata(env["dir"] / "tran.txt", ["v(rfsrc)", "v(rf_out)", "v(amux_out)"])
+    gain_db = tran_gain(record, slots)
+    s21_ac_db = ac_gain(env["dir"] / "ac.txt")
+    if abs(gain_db - s21_ac_db) > TRAN_AC_LIMIT:
+        raise benchkit.BenchError(f"gain in the transient {gain_db:.3f} dB is off AC {s21_ac_db:.3f} dB: refine the step")
 
     # detector reads
-    reads, corrections, check = mux_reads(record)
+    reads, taus, corrections, check = mux_reads(record, slots)
     dv_out = reads["out_on"] - reads["out_off"]
     dv_in = reads["in_on"] - reads["in_off"]
+    print(f"dv_in_mv = {dv_in * 1e3:.5g}")
+    print(f"dv_out_mv = {dv_out * 1e3:.5g}")
     if dv_out <= 0 or dv_in <= 0:
         raise benchkit.BenchError(f"detector rises not positive: out {dv_out * 1e3:.4g} mV, in {dv_in * 1e3:.4g} mV")
     rise = min(dv_out, dv_in)
@@ -250,17 +278,6 @@ def main():
         raise benchkit.BenchError(f"read {worst} is still {corrections[worst] * 1e6:.3g} uV from its final level")
     if abs(check) > EXTRAPOLATE_LIMIT * rise:
         raise benchkit.BenchError(f"extrapolated read is {check * 1e6:.3g} uV off the waited one")
-
-    # AC at the found code
-    body = AC_BODY.format(codes=benchkit.code_sources(code, env["vdd"]), frequency=FREQUENCY)
-    text = benchkit.deck(env, f"S21 at 6 GHz in test mode at {env['corner']}, code {code}", body, ["spice/phoda.sp"])
-    benchkit.run(env, "testmode_ac", text)
-    ac = read_wrdata(env["dir"] / "ac.txt", ["v(rf_out)"])
-    if ac["frequency"].size != 1 or abs(ac["frequency"][0] - FREQUENCY) > 1:
-        raise benchkit.BenchError("testmode_ac: no single point at 6 GHz")
-    s21_ac_db = 20 * math.log10(2 * abs(ac["v(rf_out)"][0]))
-    if abs(gain_db - s21_ac_db) > TRAN_AC_LIMIT:
-        raise benchkit.BenchError(f"gain in the transient {gain_db:.3f} dB is off AC {s21_ac_db:.3f} dB: refine the step")
     ratio_db = 10 * math.log10(dv_out / dv_in)
 
     # calibration
@@ -275,21 +292,17 @@ def main():
     c_cal = read_calibration(CALIBRATION)
     gain_read = rf.detector_gain(dv_out, dv_in, c_cal)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = {
+    benchkit.print_figures({
         "gain_db":          gain_db,
         "gain_read_db":     gain_read,
         "s21_ac_db":        s21_ac_db,
         "det_err_db":       abs(gain_read - s21_ac_db),
         "tran_ac_diff_db":  gain_db - s21_ac_db,
-        "dv_out_mv":        dv_out * 1e3,
-        "dv_in_mv":         dv_in * 1e3,
         "c_cal_db":         c_cal,
         "read_settle_pct":  corrections[worst] / rise * 100,
         "read_extrap_pct":  check / rise * 100,
-        "cpu_s":            cpu.ru_utime + cpu.ru_stime,
-    }
-    benchkit.print_figures(figures)
+        "read_tau_ns":      max(taus.values()) * 1e9,
+    })
     return 0
 
 

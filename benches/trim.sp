@@ -46,4 +46,7 @@ let search_done = done_v gt half
 let range_error = range_v gt half
 print ibias_untrim_pct ibias_err_pct code_found search_done range_error cmp_high cmp_low
 print iu1 iu2 iu3 it1 it2 it3
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc

@@ -9,8 +9,11 @@ PHODA design notes
 PHODA is a three-stage distributed amplifier whose gain cells drive regulated
 cascodes, with a cell bias current that a 4-bit search trims against a tester
 reference. Each design failure met so far is noted below with its cause, its
-fix and the run that showed it. Nothing is drawn yet, so every figure comes
-from the schematic.
+fix and the run that showed it. Each figure says whether it comes from the
+schematic or from the extracted layout of the drawn leaves (gain_cell and
+bias_mirror). Scratch sweeps were run in ngspice outside the project, on
+the same kit models, in a flat copy of the amplifier whose cell and line
+sizes were parameters; they are named as such.
 
 
 1. Signal path
@@ -25,8 +28,8 @@ resonated with the regulated node, and the 400 ohm booster load with the gate
 of M3 put a pole near 2.6 GHz. Ln was reduced to 0.5 nH, the booster load was
 lowered, and the gate of M3 was given a 1 pF bypass with 20 ohm of damping.
 The droop was seen in scratch sweeps of the amplifier in ngspice, on the
-schematic. Flatness is still missed at every corner and stands in
-``signoff/pending`` (section 1.5).
+schematic. The flatness that remained was traced later to the gate
+resistance of the RF model (section 1.9).
 
 1.2 Output conductance of the cell
 ----------------------------------
@@ -36,8 +39,9 @@ which costs about 1.5 dB of drain-line loss per tap. It comes from the
 gate-drain capacitance of M3 into the booster load and from the gate and
 substrate network of the RF model. Half of it vanishes with rfmode=0 on M3,
 but the RF devices must keep the RF model. M3 was reduced to 160 um and its
-gate bypassed (section 1.1), and the remaining loss is accepted. The figure
-was seen in scratch sweeps of the cell in ngspice, on the schematic.
+gate bypassed (section 1.1). Most of the remaining loss came from the gate
+resistance that the RF model gives a multi-finger device (section 1.9). The
+figure was seen in scratch sweeps of the cell in ngspice, on the schematic.
 
 1.3 Gate-line loss
 ------------------
@@ -57,8 +61,8 @@ The lower load is kept because the S-parameter runs (``sparam``, on the
 schematic) showed slightly more gain with it. ``rgc_loop`` finds the loop
 gain below unity at every frequency from 10 MHz to 100 GHz (at most -6.1 dB,
 at slow), so the phase margin figure is 180 deg and says nothing about
-damping. The row is met, but a loop with more booster gain will need its
-crossings measured.
+damping. Section 1.10 gives the reason at 1.08 V and what the booster adds
+in the redesigned cell.
 
 
 1.5 Flatness attempts
@@ -92,13 +96,13 @@ The attempts are summarized in the following table.
      - 3.6 to 4.7 dB
      - 9.8 to 10.7 dB
 
-The last row is the present design. The spread that remains comes from the
-cell (70 to 45 mS from 3.1 to 10.6 GHz in ``cell_gm``) and from 3 to 4 dB
-of line loss at the top of the band, from the input conductance of M1, the
-output conductance of M3 and the Q of 10.
+The last row was the design of the first build. The spread that remained
+came from the cell (70 to 45 mS from 3.1 to 10.6 GHz in ``cell_gm``) and
+from 3 to 4 dB of line loss at the top of the band. Section 1.9 gives the
+cause of both.
 
-1.6 Corner crossings
---------------------
+1.6 Corner crossings of the first build
+---------------------------------------
 
 ``make crossings`` runs the shortest bench of each block at crossings of the
 ranges that the corners leave out. With fast transistors at 85 C and
@@ -108,6 +112,235 @@ to 34.5 uA (-31%), the cells sit 17.7% low at the reset code and the search
 ends with range_err. Both are listed in ``signoff/pending``. With slow
 transistors and fast passives every block works and the trim ends within
 2.7%. All figures are from the schematic.
+
+1.7 Gain budget at five corners
+-------------------------------
+
+The average S21 of the amplifier is about 75 Gm times a line factor, with
+Gm the short-circuit transconductance of one cell (three cells, 25 ohm on
+each side of a tap). The line factor holds the loss of both lines and the
+summing of the three taps. It was measured as S21 over 75 Gm, with Gm from
+the cell alone on its own bias and S21 from the amplifier at the code that
+the search finds.
+
+On the first build the line factor fell to -3.8 dB at 10.6 GHz at slow_hot
+and -4.1 dB at fast_cold, while the cell Gm fell from 47 to 27 mS (slow_hot)
+and from 90 to 59 mS (fast_cold) across the band. An injection of a test
+current at each drain tap showed 1.6 dB of drain-line loss for each section
+at 10.6 GHz, four times the loss of the Q = 10 inductors alone, so most of
+the tilt came from the cells' own input and output conductance.
+
+The budget of the redesigned cell is given in the following table. The
+needed Gm is the one that gives 10.5 dB with the measured line factor. Every
+figure comes from scratch ngspice runs of the schematic devices at the code
+found at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 14 16
+
+   * - Corner
+     - f (GHz)
+     - Line factor (dB)
+     - Needed Gm (mS)
+     - Cell Gm (mS)
+     - A1 = gm1 Z1
+     - \|Z1\| (ohm)
+   * - slow_hot
+     - 3.1
+     - +0.45
+     - 42.4
+     - 52.7
+     - 1.61
+     - 63.5
+   * - slow_hot
+     - 6
+     - -0.65
+     - 48.1
+     - 51.9
+     - 1.58
+     - 62.0
+   * - slow_hot
+     - 8
+     - -1.25
+     - 51.6
+     - 56.4
+     - 1.70
+     - 66.8
+   * - slow_hot
+     - 10.6
+     - -2.28
+     - 58.1
+     - 57.2
+     - 1.72
+     - 67.5
+   * - fast_cold
+     - 3.1
+     - -0.72
+     - 48.4
+     - 76.2
+     - 1.87
+     - 56.1
+   * - fast_cold
+     - 6
+     - -0.87
+     - 49.2
+     - 82.5
+     - 2.00
+     - 59.9
+   * - fast_cold
+     - 8
+     - -0.81
+     - 48.9
+     - 92.2
+     - 2.21
+     - 66.0
+   * - fast_cold
+     - 10.6
+     - -1.75
+     - 54.6
+     - 84.1
+     - 1.97
+     - 58.9
+
+The cell Gm rises by 0.7 to 0.9 dB across the band at both corners, against
+a line factor that falls by 2.7 dB at slow_hot and 1.0 dB at fast_cold, so
+the flatness is held to about 1 dB. The interstage is a pi network: the M1
+drain with CN1 (140 fF), Lm (1.62 nH) and the M2 gate, with RL1 (75 ohm) at
+the M1 drain where it damps the pair. \|Z1\| stays between 56 and 68 ohm
+from 3.1 to 10.6 GHz, where the first build's fell from 82 to 50 ohm
+(slow_hot).
+
+The headroom of the stack at 1.08 V is given in the following table (same
+runs, M2 margin read as VDS - VDSsat).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - M3 gate (V)
+     - VGS3 (V)
+     - xa (V)
+     - VDSsat2 (V)
+     - M2 margin (mV)
+   * - slow (1.08 V, -40 C)
+     - 1.066
+     - 0.725
+     - 0.338
+     - 0.222
+     - 116
+   * - slow_hot (1.08 V, 85 C)
+     - 1.065
+     - 0.680
+     - 0.382
+     - 0.247
+     - 135
+   * - fast_cold (1.32 V, -40 C)
+     - 1.308
+     - 0.655
+     - 0.650
+     - 0.221
+     - 429
+
+The margin comes from M2 at L = 0.13 um and W = 104 um (a lower VDSsat at
+5 mA than 80/0.2 um) and from M3 at 180 um, and the booster load drops only
+10 mV. In ``sparam`` on the schematic the M2 margin is 107 mV at slow and
+167 mV at slow_hot.
+
+1.8 Redesign attempts
+---------------------
+
+Each attempt was a bounded evolution search over the cell and line sizes
+in the scratch copy of the amplifier, scored at the corners named, with the
+code of each corner picked from the cell currents as the search does. Its
+best point was then run at the five corners. The average S21 and flatness of
+each are given in the following table (dB, tt / slow / slow_hot / fast /
+fast_cold, scratch runs of the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Average S21
+     - Flatness
+   * - First build (``sparam``, commit cc1b165)
+     - 10.69 / 10.16 / 6.80 / 9.80 / 12.60
+     - 3.97 / 4.71 / 3.99 / 3.60 / 3.90
+   * - 1. M2 at L 0.13 um, RL1 100 ohm with 1 nH of shunt peaking
+     - 13.48 / 13.21 / 10.58 / 12.68 / 14.95
+     - 3.49 / 3.85 / 3.64 / 3.23 / 3.41
+   * - 2. Series and shunt peaking searched, rppd load, M2 margin of 100 mV
+     - 11.47 / 12.02 / 9.07 / 10.33 / 13.07
+     - 1.57 / 1.94 / 1.74 / 2.05 / 1.98
+   * - 3. As 2, with 70% of RL1 in rsil to follow gm over temperature
+     - 10.95 / 11.44 / 8.86 / 9.76 / 12.04
+     - 1.85 / 2.12 / 2.18 / 1.59 / 2.23
+   * - 4. As 2, with an rsil resistor across the load
+     - 10.65 / 11.21 / 8.80 / 9.42 / 11.14
+     - 1.77 / 2.12 / 2.12 / 1.36 / 1.48
+   * - 5. Single-finger RF devices, pi interstage with CN1 (present design)
+     - 13.95 / 14.71 / 11.47 / 12.29 / 15.11
+     - 0.72 / 0.70 / 0.81 / 0.88 / 1.13
+
+Attempts 1 to 4 kept the multi-finger RF devices of the first build and
+could not bring the flatness below about 1.4 dB with the M2 margin held at
+100 mV, because the search traded gain for bandwidth until M1 and RL1 sat at
+their lower bounds. In attempt 3 the rsil part of RL1, in series with the
+shunt-peaking inductor, raised the low-frequency gain at 85 C but lowered
+the resonant peak, so the tilt moved with temperature. In attempt 4 the
+search used a 650 um rsil resistor mostly as a lossy capacitor at the M1
+drain. That finding led to the explicit CN1 of attempt 5. The last row is
+from ``signoff sim signoff/phoda.toml sparam --schematic`` at the five
+corners, with the mirror diodes of section 2.6.
+
+1.9 Gate resistance of multi-finger RF devices
+----------------------------------------------
+
+The kit's RF model (rfmode=1) gives a multi-finger device far more gate
+resistance than the same fingers as separate devices. A scratch AC run of
+M1's size at tt gave a series input resistance of 43 ohm for w=70u ng=35,
+and 4.5 ohm for w=2u ng=1 m=35. The extracted cell is simulated finger by
+finger, so its Gm at 10.6 GHz was 70.7 mS where the schematic gave 44.9 mS
+(``gain_cell_gm``, tt). The gate resistance of M1 loaded the gate line, and
+the gate resistance of M3 with its drain capacitance loaded the drain line.
+Both caused most of the tilt of the first build.
+
+M1, M2 and M3 are now given in the schematic as single-finger devices
+repeated with m, which is the form of the drawn fingers, and the layout
+draws a gate contact for each finger. The schematic keeps the kit's
+pre_layout=1 estimate of the layout parasitics, and the extracted cell uses
+pre_layout=0 with the extracted wiring. With the first build's sizes in this
+form the amplifier gave 12.93 dB average and 1.76 dB flatness at tt (scratch
+runs, schematic), which shows how much of the missed flatness came from the
+model form.
+
+1.10 What the booster adds at 1.08 V
+------------------------------------
+
+With M4's gate held at its DC level and AC-grounded (``sparam`` prints
+booster_gain_10g6_db), the booster adds 0.19 dB at 10.6 GHz at tt and
+0.20 dB at slow_hot (``sparam --schematic``). It cannot add the 1.5 dB that
+was asked for at 1.08 V, for two reasons.
+
+- The loop gain is gm4 RL4 times the follower gain of M3. The booster load
+  sets the M3 gate, so its drop I4 RL4 comes straight out of the M2 margin,
+  which is 107 mV at slow with a 10 mV drop. Even in weak inversion
+  gm4 RL4 = I4 RL4 / (n UT) is at most about 2 for a 60 mV drop, and the
+  pole of RL4 with the M3 gate (about 0.3 pF) must stay above 10.6 GHz,
+  which limits RL4 to about 50 ohm and needs 40 mS of gm4 for a loop gain
+  of 2, about 4 mA in each cell.
+- Even an ideal booster can only remove the pole of the M3 source. With
+  gm3 = 46 mS and about 0.3 pF at xa, that pole costs about 0.7 dB at
+  10.6 GHz (an estimate from the schematic operating point), so the most
+  that any booster could add is below 1.5 dB.
+
+The booster is kept as the topology asks. It holds the M3 gate 10 mV below
+vdd at a cost of 0.3 mA for each cell, and its AC-coupled input lets the
+gate sit there without a DC path from xa. ``rgc_loop`` measures its loop
+gain at codes 0000 and 1111 at every corner.
+
 
 2. Bias and trim
 ================
@@ -163,6 +396,38 @@ comparator, where the decision is taken. This is recorded and not fixed. The
 figures come from ``bias_dc``, on the schematic.
 
 
+2.6 Trim window at five corners
+-------------------------------
+
+With the redesigned cell and the first mirror diodes (MV2 at 6.5/0.13 um,
+a copy of one M2 finger) the search at slow_hot ended with range_err: the
+untrimmed current at code 0111 spanned -16.7% (slow_hot) to +16.0%
+(fast_cold), while codes 1 to 14 correct -18.5% to +24.5%, so the spread sat
+3% below the middle of the window. MV2 was narrowed to 6.3 um, which raises
+every untrimmed current by 3.2%. The untrimmed current is then +1.7%,
+-10.3%, -13.8%, +10.6% and +20.0% at tt, slow, slow_hot, fast and fast_cold,
+and the search ends within 2.2% everywhere (``trim``, schematic). The spread
+of 34 points comes from the reference (VGS/R) and from the mirror, whose
+ratio itself moves by about 10% from ss to ff.
+
+2.7 PTAT reference over rsil
+----------------------------
+
+A PTAT reference was tried in place of the VGS/R core: two NMOS in weak
+inversion at a ratio of 8 put about 60 mV across an rsil resistor, and
+rsil's +3100 ppm/K follows the PTAT voltage, so the current moves by less
+than 2% from -40 to 85 C and by about 1% from ss to ff. Its remaining spread
+is the rsil corner (6.02 to 7.98 ohm/sq, -12.3% to +16.3%), and over the
+five corners and three crossings it spanned -15.0% to +21.1%, against -31%
+to +35% for VGS/R. The M2-copy current at code 0111 got worse at the main
+corners (-24.3% at slow, +22.3% at fast), because the VGS/R reference rises
+at ss and falls at ff, which partly cancels the mirror's own movement. The
+VGS/R reference was kept. A flat reference will only pay once the mirror's
+ratio is made independent of the MOS corner (its DAC stage and output
+copies run at drain voltages that differ from their diodes). The figures
+come from ``bias_dc`` on the schematic.
+
+
 3. Test circuits
 ================
 
@@ -194,27 +459,32 @@ were seen in ``det_law`` at slow, on the schematic.
 3.4 Mux read settling
 ---------------------
 
-With the tone on, amux_out settles with a time constant of about 140 ns,
-the output resistance of the detector into the 10 pF of the tester's meter,
-and every switch of the mux kicks it by about 2.3 mV, three to four times the
-detector rise. A read settled to the last 0.1% needs about 1 us, which a
-transient with a 6 GHz tone cannot afford. ``testmode`` therefore waits
-800 ns for each read with the tone off and extrapolates the two reads with
-the tone on from three 40 ns averages, assuming single-pole settling. It
-checks the extrapolation on a waited read and fails above 3%; the two agree
-within 0.35% at every corner. The circuit itself is unchanged: smaller mux
-switches or a lower detector output resistance would shorten the read. The
-figures come from ``testmode`` on the schematic.
+With the tone on, amux_out settles with a time constant of 122 to 155 ns
+over the corners, the output resistance of the detector into the 10 pF of
+the tester's meter, and every switch of the mux kicks it by about 2.8 mV.
+The first bench read the tone inside the search transient, and at 57 steps
+a period of 6 GHz that transient took 1373 to 1426 s of CPU in a clean-clone
+CI run. ``testmode`` now runs the search with the logic acting, then a
+second transient at the found code with the code lines held as DC levels.
+It waits 1 us for each read with the tone off and reads the time constant
+of that channel from the same settling. Each read with the tone on follows
+the read with the tone off on its channel, so no switch falls in it, and its
+level is fitted with that time constant from 20 to 50 ns after the tone
+starts. The fitted rises lie within 0.1% of those read from 240 ns slots.
+The bench takes 65 to 70 s of CPU at every corner on the schematic. The
+figures come from ``testmode`` on the schematic of the first build's cell.
 
 3.5 Detector rise
 -----------------
 
-With -25 dBm at 6 GHz the detectors rise by only 0.54 to 0.70 mV, below the
+With -25 dBm at 6 GHz the detectors rise by only 0.5 to 1 mV, below the
 square-law estimate for a diode in weak inversion, because the diode runs in
 moderate inversion (gm/Id about 22/V at 10 uA) and the input tap loads the
-line node through 3.1 kohm. The ratio of the two rises still reads the gain
-within 0.33 dB of the AC S21 at every corner after the calibration at tt.
-The figures come from ``testmode`` and ``det_law`` on the schematic.
+line node through 3.1 kohm. ``testmode`` prints both rises (dv_in_mv and
+dv_out_mv) at every corner. The ratio of the two rises reads the gain after
+one calibration at tt, and the calibration is renewed with ``make
+calibrate`` whenever the cell changes. The figures come from ``testmode``
+and ``det_law``.
 
 
 4. Benches and models
@@ -250,3 +520,53 @@ When the DAC moved to 26 + code units, the case bench of the trim logic
 still modelled the replica as 28 + code, and its two boundary cases failed
 (1010 and 1001 in place of 1000 and 0111). The model and the boundary
 references (33.49 and 33.51 units) now follow the DAC.
+
+
+5. Drawn leaves
+===============
+
+5.1 Plate orientation of CC and CB
+----------------------------------
+
+The first drawn cell put the bottom plates of CC and CB on the M2 gate and
+on the booster gate, because LVS takes a MIM's first pin as its top plate
+and the schematic listed n1b and xa first. The pins are now swapped in the
+schematic, so the bottom plates sit on n1b and xa, the low-impedance side.
+The mismatch was seen in ``signoff run signoff/gain_cell.toml``.
+
+5.2 Extracted Gm above the schematic
+------------------------------------
+
+The drawn cell's Gm at 10.6 GHz was 95.4 mS at tt against 75.6 mS on the
+schematic (``gain_cell_gm``), and its S21 rose by 1.3 to 3.7 dB toward
+10.6 GHz in the whole circuit. The schematic carries the kit's pre_layout=1
+estimate, which adds more gate capacitance than the drawn cell's wiring
+(286 fF in all, most of it between the drain and source stripes of M2 and
+M3), so the interstage resonance moved up to about 10.5 GHz on the
+extracted cell. Lm, Ln and the line sections, which lie outside the core,
+were searched again on the extracted cell (Lm 1.62 to 1.15 nH, Ln 0.31 to
+0.21 nH). The extracted core then holds 0.69 to 1.28 dB of flatness at the
+five corners (``sparam``), while the schematic reads up to about 2 dB at
+slow_hot (scratch runs), because its estimate is the pessimistic one. The
+signed-off S21 rows use the extracted core.
+
+5.3 CPU time of the extracted leaves
+------------------------------------
+
+With Magic's extraction in the whole circuit, every finger became its own
+device (488 in the mirror against 38 in its schematic), and ``trim`` took
+227 s of CPU at tt against 14.5 s on the schematic. ``make extract`` now
+merges the parallel fingers of each transistor into one device with m, with
+the same junction areas and perimeters in total and the drain on the side
+of the schematic device (``layout/merge_fingers.py``). The cell Gm of the
+merged and unmerged netlists agree within 0.02% at tt, the mirror drops to
+39 devices, and ``trim`` at tt takes 18.5 s of CPU. Merging into m keeps the
+single-finger gate resistance of the RF model, which merging into ng would
+not (section 1.9).
+
+5.4 Planted DAC fault after the mirror was drawn
+------------------------------------------------
+
+The DAC leg fault patched only the schematic, and once the benches
+simulated the extracted mirror the patch no longer reached them. It now
+patches the schematic and the layout script alike and rebuilds both.

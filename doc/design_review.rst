@@ -64,15 +64,15 @@ coverage as it stands.
        for matching. The cell lost 2 to 3.5 dB of Gm at slow, and the M2
        current followed xa, which broke the replica match.
      - High
-     - M2 is 80/0.2 um and M3 is 160 um. The booster load RL4 was cut to
-       100 ohm, so the booster drops 0.05 V and xa stays above VDSsat of M2.
-       The planned VGS3 of at most 0.62 V at slow could not be met (about
-       0.70 V at 5 mA and -40 C, even with M3 at 280 um), so the headroom
-       was taken from the booster load instead. The 0.10 V budget line is
-       still not met at slow, and it is listed in ``signoff/pending``.
+     - M2 is 16 x 6.5/0.13 um (a lower VDSsat at 5 mA) and M3 is
+       36 x 5 um. The booster load RL4 is 40 ohm, so the booster drops
+       10 mV and the M3 gate sits near vdd. The planned VGS3 of at most
+       0.62 V at slow could not be met (0.72 V at 5 mA and -40 C), so the
+       headroom was taken from the booster load and from M2 instead. The
+       0.10 V budget line is met at slow and slow_hot.
      - ``sparam`` prints m2_headroom_mv (VDS - VDSsat of M2 in each cell) at
-       every corner. It reads 25 mV at slow (code 14), 191 mV at tt and
-       350 mV at fast (schematic).
+       every corner: 110 mV at slow, 132 mV at slow_hot and 280 mV at tt
+       (extracted).
    * - 4
      - **Replica without Ln.** The DC drop of Ln (0.6 to 1.9 ohm at 6 mA)
        lowers xa in each cell by 3 to 11 mV against the replica. While M2 is
@@ -116,15 +116,12 @@ coverage as it stands.
        best Gm held within 1 dB up to 10.6 GHz was 21 to 53 mS, or 4 to
        11.5 dB of S21 before line loss.
      - High
-     - Applied differently from the plan. M1 is 70 um at 5 mA (30 mS),
-       because at 160 um for 35 mS it loaded the gate line with about 200 fF
-       and lost more through its input conductance than it gained. M2 was
-       reduced to WL = 16 um² to put less gate capacitance on the
-       interstage, and the 20-sample trim row still holds (3.6% worst). RL1
-       is 137 ohm with 1.64 nH of series peaking.
-     - ``cell_gm`` prints the short-circuit Gm of one cell: 70, 57 and 45 mS
-       at 3.1, 6 and 10.6 GHz at tt (schematic). ``sparam`` prints S21 at
-       the same three frequencies.
+     - Applied differently from the plan. M1 is 27 x 2 um at 5.7 mA
+       (30 mS), because a wider M1 loads the gate line more than it gains.
+       The interstage is a pi network with RL1 = 75 ohm at the M1 drain,
+       CN1, Lm = 1.15 nH and the M2 gate (design notes 1.7).
+     - ``cell_gm`` prints the short-circuit Gm of one cell at 3.1, 6 and
+       10.6 GHz, and ``sparam`` prints S21 at the same three frequencies.
    * - 9
      - **Comparator low level at fast.** The input common mode is the
        drain-line level (0.9 to 1.15 V), so the 5T output falls only to about
@@ -200,7 +197,153 @@ table.
        simulated without the gate resistance of the RF model, which loads
        both lines and the booster loop.
      - Medium
-     - Not built yet, because the core is not drawn. The rule is to set
-       rfmode=1 on the extracted M1, M2 and M3 and to make the benches fail
-       when a device lacks it.
-     - Open, recorded in ``signoff/pending`` under the layout item.
+     - The extracted M1, M2 and M3 fingers carry rfmode=1 and pre_layout=0.
+       ``sparam`` reads the cell netlist that it is given and fails when an
+       RF transistor of gain_cell lacks rfmode=1, or when an extracted one
+       lacks pre_layout=0 (``phoda/rfdevices.py``).
+     - ``sparam`` at every corner prints rf_devices and
+       gain_cell_extracted. ``tests/test_rfdevices.py`` holds a schematic,
+       an extracted cell and cells with either parameter missing.
+
+
+3. Review of the first build
+============================
+
+The first build was run from a clean clone at the code that the search
+found at each point. The cases it raised are given in the following table,
+with the coverage as it now stands. Figures marked extracted come from the
+drawn gain cell and bias mirror in the whole circuit (``signoff sim
+signoff/phoda.toml``), the others from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - **The gain falls across the band.** At typical S21 was 13.9, 11.5
+       and 6.7 dB at 3.1, 6 and 10.6 GHz, a flatness of 3.97 dB (3.6 to
+       4.7 dB at three corners).
+     - High
+     - Most of the tilt came from the gate resistance that the RF model
+       gives a multi-finger device (design notes 1.9). M1, M2 and M3 are
+       single-finger devices repeated with m, and the interstage is a pi
+       network (M1 drain with CN1, Lm, M2 gate) with RL1 at the M1 drain.
+       The budget and five attempts are in design notes 1.7 and 1.8.
+     - ``sparam`` (s21_flat_db, s21_avg_db) at every corner: flatness 0.69
+       to 1.28 dB (extracted). ``cell_gm`` prints Gm at 3.1, 6 and
+       10.6 GHz.
+   * - 12
+     - **The gain collapses at high temperature and low supply.** At ss,
+       1.08 V, 85 C the average S21 was 6.80 dB and the search ended with
+       range_err.
+     - High
+     - The corners slow_hot and fast_cold were added. M2 at L = 0.13 um and
+       M3 at 180 um keep M2 at least 100 mV above VDSsat at 1.08 V.
+     - Every row at five corners. Average S21 11.60 dB at slow_hot
+       (extracted). ``sparam`` prints m2_headroom_mv: 110 mV at slow and
+       132 mV at slow_hot.
+   * - 13
+     - **The booster adds half a decibel.** With M4's input AC-grounded
+       the average S21 fell only from 10.69 to 10.14 dB.
+     - High
+     - Analysis in design notes 1.10: at 1.08 V the booster load cannot
+       drop more than a few tens of millivolts without taking the M2
+       margin, and even an ideal booster could recover only the pole of
+       the M3 source (about 0.7 dB at 10.6 GHz). The 1.5 dB goal is not
+       reachable and the booster is kept for its bias role.
+     - ``sparam`` prints booster_gain_10g6_db (0.11 to 0.17 dB,
+       extracted) and ``rgc_loop`` its loop gain at codes 0000 and 1111 at
+       every corner.
+   * - 14
+     - **The trim range is used up.** The search ended on code 14 at slow
+       and with range_err at slow_hot and with fast MOS and slow passives.
+     - High
+     - MV2 is sized so that the typical untrimmed current sits 2 to 3%
+       high, in the middle of the window. A PTAT reference over rsil was
+       tried and set aside (design notes 2.7).
+     - bias_untrimmed at every corner, and recorded runs of ``trim`` at
+       slow and slow_hot with 20 mismatch samples (design notes 2.6).
+       The passive crossing stays listed in ``signoff/pending``.
+   * - 15
+     - **The drift of a part trimmed once was never run.**
+     - Medium
+     - ``make drift`` holds the code found at typical at the other corners
+       and prints the cell current and the average S21.
+     - The drift run, recorded in the design notes (2.8).
+   * - 16
+     - **The test-mode bench is too slow for five corners.** Each
+       ``testmode`` transient took 1373 to 1426 s of CPU in CI.
+     - Medium
+     - The tone and the mux reads run in a second transient at the found
+       code with the code held as DC levels, with 50 ns tone bursts after
+       waited reads.
+     - Every bench prints cpu_s. ``testmode`` takes 65 to 70 s on the
+       schematic and about 95 s extracted at tt.
+   * - 17
+     - **The detector rise is below a millivolt.** A meter error of 20 uV
+       on each of the four reads moves the read gain by up to 0.6 dB.
+     - Low
+     - The rises are printed, and the meter resolution that the read
+       needs is stated for the tester.
+     - ``testmode`` prints dv_in_mv and dv_out_mv at every corner.
+
+
+4. Review of the revision
+=========================
+
+The revised plan was reviewed once more before the redesign. Its cases are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - **Raising Lm cannot make the cell Gm rise.** With the M2 gate as the
+       only capacitance at RL1's node no series inductor lifts \|Z1\| at
+       10.6 GHz above about 75 ohm.
+     - High
+     - The interstage uses both capacitances as a pi network, with CN1
+       added to the M1 drain. \|Z1\| is 56 to 68 ohm from 3.1 to 10.6 GHz
+       at slow_hot and fast_cold (design notes 1.7).
+     - ``cell_gm`` at every corner and the budget in the design notes.
+   * - 19
+     - **A trim target that follows absolute temperature does not fit the
+       window.**
+     - High
+     - The target stays a fixed 5.0 mA, and the gain is held by margin at
+       typical. The untrimmed current at code 0111 spans -13.8% to +20.0%
+       over the five corners (schematic).
+     - bias_untrimmed at every corner and ``bias_dc``.
+   * - 20
+     - **Extracted RF devices also need pre_layout=0.**
+     - Medium
+     - The extracted fingers carry rfmode=1 and pre_layout=0, and
+       ``sparam`` fails otherwise (case C). The cell Gm row of the drawn
+       cell sits at 10.6 GHz.
+     - ``signoff run signoff/gain_cell.toml`` (cell Gm at 10.6 GHz,
+       extracted, five corners) and one extracted ``cell_gm`` run,
+       recorded in the design notes (5.2).
+   * - 21
+     - **No CPU total for five corners.**
+     - Medium
+     - Each bench is held under 5 minutes of CPU at a corner. The whole
+       circuit simulates the drawn leaves from Magic's extraction with the
+       parallel fingers of each transistor merged into one device with m,
+       which gives the same figures with a tenth of the devices.
+     - cpu_s of every bench, and the CI wall time in the README.
+   * - 22
+     - **Power at the full 43 mW fails after a search.**
+     - Medium
+     - Typical power is budgeted at 42.4 mW at most.
+     - The ``power`` row.

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -170,6 +171,35 @@ def code_sources(code, vdd):
 
 
 # ----------------------------------------------------------------------------
+# CPU time
+# ----------------------------------------------------------------------------
+
+def children_cpu():
+    """CPU seconds of the simulators that this bench has run and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ngspice_cpu(pid=None, depth=4):
+    """CPU seconds used so far by the nearest ngspice process above pid.
+
+    A deck calls this module through a backquote in echo, whose shell sits
+    between ngspice and Python. The time comes from /proc, because ngspice's
+    own rusage reports wall time.
+    """
+    pid = os.getppid() if pid is None else pid
+    for _ in range(depth):
+        text = Path(f"/proc/{pid}/stat").read_text()
+        command = text[text.index("(") + 1:text.rindex(")")]
+        fields = text[text.rindex(")") + 2:].split()
+        if command == "ngspice":
+            ticks = sum(int(value) for value in fields[11:15])   # utime, stime, cutime, cstime
+            return ticks / os.sysconf("SC_CLK_TCK")
+        pid = int(fields[1])
+    raise BenchError(f"no ngspice process within {depth} levels above this one")
+
+
+# ----------------------------------------------------------------------------
 # Entry and figures
 # ----------------------------------------------------------------------------
 
@@ -180,9 +210,20 @@ def print_figures(figures):
 
 
 def entry(name, function):
-    """Exit status of a command bench: 1 with the reason on stderr when it fails."""
+    """Exit status of a command bench: 1 with the reason on stderr when it fails.
+
+    The CPU time of the simulators is printed as cpu_s in both cases.
+    """
     try:
         return function()
     except (BenchError, ValueError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    finally:
+        print(f"cpu_s = {children_cpu():.4g}")
+
+
+# Plain decks print their own CPU time with
+#     echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
+if __name__ == "__main__":
+    print(f"{ngspice_cpu():.2f}")

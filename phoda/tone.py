@@ -103,16 +103,59 @@ def settled_mean(time, values, t_end, width, still=2e-6):
 
     The means m1, m2, m3 of an exponential settling form a geometric series,
     so the level it tends to is m3 + d2 q / (1 - q), with d2 = m3 - m2 and
-    q = d2 / (m2 - m1). When the last step d2 is within still, m3 is taken
-    as settled. Raises ValueError when the steps do not shrink with the same
-    sign (q outside 0 to 0.9), because the record is then not settling on
-    one pole.
+    q = d2 / (m2 - m1). A record whose steps do not shrink with the same
+    sign (q outside 0 to 0.9) is taken as settled at m3 when both steps are
+    within still, and raises ValueError otherwise, because it is then not
+    settling on one pole.
+
+    Note that a small last step alone does not mean settled: with q near
+    0.9 the level still lies 9 d2 away, which is why the series is summed
+    whenever it shrinks.
     """
     first, second, third = (window_mean(time, values, t_end - (3 - k) * width, t_end - (2 - k) * width)
                             for k in range(3))
-    if abs(third - second) <= still:
-        return third
     ratio = (third - second) / (second - first) if second != first else math.inf
-    if not 0 < ratio < 0.9:
-        raise ValueError(f"record before {t_end:g} s is not a single-pole settling (step ratio {ratio:.3g})")
-    return third + (third - second) * ratio / (1 - ratio)
+    if 0 < ratio < 0.9:
+        return third + (third - second) * ratio / (1 - ratio)
+    if abs(third - second) <= still and abs(second - first) <= still:
+        return third
+    raise ValueError(f"record before {t_end:g} s is not a single-pole settling (step ratio {ratio:.3g})")
+
+
+def time_constant(time, values, t_start, width):
+    """Time constant of a single-pole settling, from three means of width each from t_start.
+
+    The means of an exponential shrink by q = exp(-width / tau) from one to
+    the next. Raises ValueError when the steps do not shrink with the same
+    sign, or shrink by less than a thousandth, because the record then has
+    no time constant to read.
+    """
+    first, second, third = (window_mean(time, values, t_start + k * width, t_start + (k + 1) * width)
+                            for k in range(3))
+    ratio = (third - second) / (second - first) if second != first else math.inf
+    if not 0 < ratio < 0.999:
+        raise ValueError(f"record from {t_start:g} s is not a single-pole settling (step ratio {ratio:.3g})")
+    return -width / math.log(ratio)
+
+
+def settled_level(time, values, t_start, t_stop, tau, piece=5e-9):
+    """Final level of a single-pole settling of known time constant, fitted from t_start to t_stop.
+
+    The record is averaged over pieces of equal width, and L + A exp(-t/tau)
+    is fitted to those means by least squares. The mean of an exponential
+    over a piece is the exponential at its centre times a factor common to
+    all pieces, so the fit is exact for a settling on that one pole.
+    """
+    if not (math.isfinite(tau) and tau > 0):
+        raise ValueError(f"time constant must be positive, got {tau}")
+    if not (math.isfinite(piece) and piece > 0):
+        raise ValueError(f"piece must be positive, got {piece}")
+    count = round((t_stop - t_start) / piece)
+    if count < 3:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s holds fewer than three pieces of {piece:g} s")
+    edges = t_start + np.arange(count + 1) * ((t_stop - t_start) / count)
+    means = np.array([window_mean(time, values, low, high) for low, high in zip(edges[:-1], edges[1:])])
+    centres = (edges[:-1] + edges[1:]) / 2
+    basis = np.column_stack((np.ones(count), np.exp(-(centres - t_start) / tau)))
+    solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
+    return float(solution[0])

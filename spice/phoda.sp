@@ -34,25 +34,25 @@ xcore   vdd vss g1 g2 g3 d1 d2 d3 n1a n1b n2a n2b n3a n3b
 * ----------------------------------------------------------------------------
 * Cell inductors (Lm series peaking, Ln at the regulated node)
 * ----------------------------------------------------------------------------
-xlm1    n1a n1b ind_q10 l=1.64n   $ series peaking of RL1 with the M2 gate
-xlm2    n2a n2b ind_q10 l=1.64n
-xlm3    n3a n3b ind_q10 l=1.64n
-xln1    xa1 xb1 ind_q10 l=0.62n   $ peaks the regulated node to 10 GHz
-xln2    xa2 xb2 ind_q10 l=0.62n
-xln3    xa3 xb3 ind_q10 l=0.62n
-xln4    xa4 xb4 ind_q10 l=0.62n   $ replica's own Ln, same xa as the cells
+xlm1    n1a n1b ind_q10 l=1.15n   $ pi interstage, M1 drain and CN1 to the M2 gate
+xlm2    n2a n2b ind_q10 l=1.15n
+xlm3    n3a n3b ind_q10 l=1.15n
+xln1    xa1 xb1 ind_q10 l=0.21n   $ peaks the regulated node above the band
+xln2    xa2 xb2 ind_q10 l=0.21n
+xln3    xa3 xb3 ind_q10 l=0.21n
+xln4    xa4 xb4 ind_q10 l=0.21n   $ replica's own Ln, same xa as the cells
 
 * ----------------------------------------------------------------------------
 * Gate line, vb1 fed at its termination
 * ----------------------------------------------------------------------------
 xcin    rf_in g0  cap_cmim w=57.7u l=57.7u m=1   $ 5 pF DC block, 10 ohm at 3.1 GHz
-xlg0    g0  g1    ind_q10 l=0.363n  $ half section
-xlg1    g1  g2    ind_q10 l=0.725n  $ 50 ohm with 270 fF a section
-xlg2    g2  g3    ind_q10 l=0.725n
-xlg3    g3  gt    ind_q10 l=0.363n
-xpg1    g1  vss   cap_cmim w=8.56u l=8.56u m=1   $ 110 fF pads M1 to 270 fF a section
-xpg2    g2  vss   cap_cmim w=8.56u l=8.56u m=1
-xpg3    g3  vss   cap_cmim w=8.56u l=8.56u m=1
+xlg0    g0  g1    ind_q10 l=0.385n   $ half section
+xlg1    g1  g2    ind_q10 l=0.77n   $ 50 ohm with the M1 load and pad
+xlg2    g2  g3    ind_q10 l=0.77n
+xlg3    g3  gt    ind_q10 l=0.385n
+xpg1    g1  vss   cap_cmim w=8.0u l=8.0u m=1   $ 96 fF pad, matches the gate delay to the drain line's
+xpg2    g2  vss   cap_cmim w=8.0u l=8.0u m=1
+xpg3    g3  vss   cap_cmim w=8.0u l=8.0u m=1
 xrgt    gt  gtc   vss rppd w=20u l=3.6u m=1 b=0  $ 50 ohm termination
 xcgt    gtc vss   cap_cmim w=57.7u l=57.7u m=1   $ 5 pF keeps vb1 off the termination
 xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0 $ 5 kohm, 100 times the line
@@ -63,13 +63,13 @@ xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0 $ 5 kohm, 100 times the line
 xlch    vdd dt    ind_q10 l=5n      $ 188 ohm at 6 GHz, 0.14 V drop at 15 mA
 xrdt    dt  dtc   vss rppd w=20u l=3.6u m=1 b=0  $ 50 ohm reverse termination
 xcdt    dtc vss   cap_cmim w=57.7u l=57.7u m=1   $ 5 pF, no DC in the termination
-xld0    dt  d1    ind_q10 l=0.378n  $ half section
-xld1    d1  d2    ind_q10 l=0.755n  $ L C equal to the gate line's
-xld2    d2  d3    ind_q10 l=0.755n
-xld3    d3  d0    ind_q10 l=0.378n
-xpd1    d1  vss   cap_cmim w=8.98u l=8.98u m=1   $ 121 fF pads M3 to the gate line's L C
-xpd2    d2  vss   cap_cmim w=8.98u l=8.98u m=1
-xpd3    d3  vss   cap_cmim w=8.98u l=8.98u m=1
+xld0    dt  d1    ind_q10 l=0.36n   $ half section
+xld1    d1  d2    ind_q10 l=0.72n   $ 50 ohm with the M3 drain and pad
+xld2    d2  d3    ind_q10 l=0.72n
+xld3    d3  d0    ind_q10 l=0.36n
+xpd1    d1  vss   cap_cmim w=8.37u l=8.37u m=1   $ 105 fF pad
+xpd2    d2  vss   cap_cmim w=8.37u l=8.37u m=1
+xpd3    d3  vss   cap_cmim w=8.37u l=8.37u m=1
 xcout   d0  rf_out cap_cmim w=57.7u l=57.7u m=1  $ 5 pF DC block
 
 * ----------------------------------------------------------------------------

@@ -37,8 +37,8 @@ T {MPD DAC diode, I_u (26 + code)} 50 -320 0 0 0.2 0.2 {}
 T {MO1 copy into the vb1 diode, 62 / 16 gives M1 5 mA, 10% over 4.5 mA for gain at fast} 450 -620 0 0 0.2 0.2 {}
 T {MO2 copy into the vb2 diode, 74 / 16 sets 5.0 mA in M2 at code 0111} 850 -620 0 0 0.2 0.2 {}
 T {MO4 copy into the vb4 diode, 8 / 16 sets 0.5 mA in M4} 1250 -620 0 0 0.2 0.2 {}
-T {MV1 as M1 (2 um fingers, L 0.13), cell / diode = 35 / ng} 450 -420 0 0 0.2 0.2 {}
-T {MV2 as M2 (5 um fingers, L 0.2), cell / diode = 16 / ng} 850 -420 0 0 0.2 0.2 {}
+T {MV1 2.5u, sets the M1 current density, cell / diode = 54 / 2.5} 450 -420 0 0 0.2 0.2 {}
+T {MV2 as an M2 finger at L 0.13, 104 / 6.4 centres the typical untrimmed current on code 0111} 850 -420 0 0 0.2 0.2 {}
 T {MV4 as M4 (2 um fingers, L 0.13), cell / diode = 12 / ng} 1250 -420 0 0 0.2 0.2 {}
 T {1 pF each, keep RF from the cells off the diodes} 1600 -480 0 0 0.2 0.2 {}
 T {MNB 5 units, 10 uA} 50 680 0 0 0.2 0.2 {}
@@ -59,7 +59,6 @@ T {MZ4 replica off outside test mode} 1250 1780 0 0 0.2 0.2 {}
 T {local inverter} 1650 1580 0 0 0.2 0.2 {}
 T {RT, RB vcm = 0.883 vdd, drain line level} 1630 480 0 0 0.2 0.2 {}
 T {CCM holds vcm against comparator kick} 1930 680 0 0 0.2 0.2 {}
-T {estimated wire loads} 2300 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=4u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
@@ -135,12 +134,12 @@ C {devices/lab_pin.sym} 1220 -570 0 0 {name=l57 lab=vb4}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l58 lab=dac}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -400 0 0 {name=MV1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -400 0 0 {name=MV1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l61 lab=vb1}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l62 lab=vb1}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 -400 0 0 {name=MV2 l=0.2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 -400 0 0 {name=MV2 l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l65 lab=vb2}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l66 lab=vb2}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l67 lab=vss}
@@ -271,21 +270,3 @@ C {devices/lab_pin.sym} 1600 930 0 0 {name=l164 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1900 700 0 0 {name=CCM model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 670 0 0 {name=l165 lab=vcm}
 C {devices/lab_pin.sym} 1900 730 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2300 -30 0 0 {name=l167 lab=dac}
-C {devices/lab_pin.sym} 2300 30 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2420 0 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l169 lab=pb}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2540 0 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2540 -30 0 0 {name=l171 lab=gh}
-C {devices/lab_pin.sym} 2540 30 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2660 0 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2660 -30 0 0 {name=l173 lab=ghs}
-C {devices/lab_pin.sym} 2660 30 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2780 0 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2780 -30 0 0 {name=l175 lab=en_b}
-C {devices/lab_pin.sym} 2780 30 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2900 0 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2900 -30 0 0 {name=l177 lab=sb}
-C {devices/lab_pin.sym} 2900 30 0 0 {name=l178 lab=vss}
