@@ -85,7 +85,7 @@ build/rtl/tb_trim_sar_cases.vvp: tests/sar/tb_trim_sar_cases.sv $(SAR_RTL)
 # Recorded runs outside CI
 # ----------------------------------------------------------------------------
 
-CROSSINGS       := slow,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
+CROSSINGS       := fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
 CROSSING_BENCH  := startup bias_dc cmp_dc det_law amux_dc cell_gm trim sparam
 
 .PHONY: crossings boundary
@@ -94,9 +94,9 @@ CROSSING_BENCH  := startup bias_dc cmp_dc det_law amux_dc cell_gm trim sparam
 crossings: build
 	-signoff sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) --samples 0 -j 4
 
-# Tester reference just below and just above the boundary of codes 8 and 9
+# Tester reference just below and just above the boundary of codes 7 and 8
 boundary: build
-	-signoff sim signoff/phoda.toml trim --corner tt --samples 0 --at iref_ma=5.09,5.095
+	-signoff sim signoff/phoda.toml trim --corner tt --samples 0 --at iref_ma=5.045,5.05
 
 # Trim search with the 20 mismatch samples at the two slow corners, where
 # the untrimmed current sits lowest in the window

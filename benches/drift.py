@@ -13,8 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from phoda import benchkit, rf                      # noqa: E402
-from phoda.spicedata import read_wrdata             # noqa: E402
-from sparam import AC_BODY                           # noqa: E402
+from sparam import PORTS, TWO_PORT, control, measured_net  # noqa: E402
 
 TARGET_MA   = 5.0
 LINE        = ("xld0", "xld1", "xld2", "xld3")
@@ -99,7 +98,8 @@ def main():
     print(f"code = {code}")
 
     # the AC deck of sparam, with the line currents read at its operating point
-    body = benchkit.normal_mode(code, env["vdd"]) + AC_BODY.format(headroom=line_lines())
+    body = benchkit.normal_mode(code, env["vdd"]) + PORTS + control(
+        "op\n", line_lines(), TWO_PORT.format(sweep="lin 200 0.1e9 20e9", stem="drift"))
     text = benchkit.deck(env, f"drift at {env['corner']}, code {code} held", body, ["spice/phoda.sp"])
     log = benchkit.run(env, "drift_ac", text)
 
@@ -107,10 +107,7 @@ def main():
     currents = cell_currents(line.values())
     cell, current, error = worst_cell(currents)
 
-    forward = read_wrdata(env["dir"] / "forward.txt", ["v(rf_in)", "v(rf_out)"])
-    reverse = read_wrdata(env["dir"] / "reverse.txt", ["v(rf_in)", "v(rf_out)"])
-    net = rf.sparams_from_ac(forward["frequency"], forward["v(rf_in)"], forward["v(rf_out)"],
-                             reverse["v(rf_in)"], reverse["v(rf_out)"])
+    net = measured_net(env["dir"], "drift")
 
     figures = {f"ibias_ma_c{k + 1}": value for k, value in enumerate(currents)}
     figures |= {

@@ -26,9 +26,12 @@ vdrain  d 0 dc {vdd - 0.14} ac 0
 * ----------------------------------------------------------------------------
 * Cell and its outside inductors
 * ----------------------------------------------------------------------------
+* Lm is held at 1.62 nH, above the amplifier's 1.15 nH, so that the
+* interstage resonates near 10.6 GHz, where the row is most sensitive to the
+* drawn capacitance.
 xdut    vdd 0 g n1 n1b xa xb d vb2 vb4 gain_cell
-xlm     n1 n1b ind_q10 l=1.15n
-xln     xa xb ind_q10 l=0.21n
+xlm     n1 n1b ind_q10 l=1.62n
+xln     xa xb ind_q10 l=0.31n
 
 * ----------------------------------------------------------------------------
 * Gate drive

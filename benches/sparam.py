@@ -15,59 +15,42 @@ from phoda.spicedata import read_wrdata             # noqa: E402
 
 CELLS = (1, 2, 3)
 
-AC_BODY = """
-vs1     s1 0 dc 0 ac {{a1}}
+PORTS = """
+vs1     s1 0 dc 0 ac {a1}
 rs1     s1 rf_in 50
-vs2     s2 0 dc 0 ac {{a2}}
+vs2     s2 0 dc 0 ac {a2}
 rs2     s2 rf_out 50 noisy=0
 .param a1=1 a2=0
+"""
 
-.control
-set wr_singlescale
-set wr_vecnames
-op
-{headroom}
-ac lin 200 0.1e9 20e9
-wrdata forward.txt v(rf_in) v(rf_out)
+# Forward run with port 1 driven, reverse run with port 2 driven
+TWO_PORT = """
+ac {sweep}
+wrdata {stem}_forward.txt v(rf_in) v(rf_out)
 alterparam a1=0
 alterparam a2=1
 reset
-ac lin 200 0.1e9 20e9
-wrdata reverse.txt v(rf_in) v(rf_out)
+ac {sweep}
+wrdata {stem}_reverse.txt v(rf_in) v(rf_out)
 alterparam a1=1
 alterparam a2=0
+"""
+
+NOISE = """
 reset
 noise v(rf_out) vs1 lin 76 3.1e9 10.6e9
 setplot previous
 wrdata noise.txt inoise_spectrum
-.endc
 """
+
+
+def control(*parts):
+    return "\n.control\nset wr_singlescale\nset wr_vecnames\n" + "".join(parts) + ".endc\n"
 
 
 # For the booster figure, M4's gate is moved to a node that holds ng4's DC
 # level through 1 Mohm and is AC-grounded by 1 nF, in a copy of the cell
 # netlist. CB and RB4 stay on ng4, so xa keeps its load.
-BOOSTER_OFF_BODY = """
-vs1     s1 0 dc 0 ac {a1}
-rs1     s1 rf_in 50
-vs2     s2 0 dc 0 ac {a2}
-rs2     s2 rf_out 50
-.param a1=1 a2=0
-
-.control
-set wr_singlescale
-set wr_vecnames
-ac lin 76 3.1e9 10.6e9
-wrdata booster_off_forward.txt v(rf_in) v(rf_out)
-alterparam a1=0
-alterparam a2=1
-reset
-ac lin 76 3.1e9 10.6e9
-wrdata booster_off_reverse.txt v(rf_in) v(rf_out)
-.endc
-"""
-
-
 def booster_grounded(text):
     """Cell netlist text with M4's gate of gain_cell held at ng4's DC level and AC-grounded."""
     match = re.search(r"^\.subckt\s+gain_cell\b.*?^\.ends\b", text, re.M | re.S | re.I)
@@ -112,7 +95,8 @@ def main():
     print(f"code = {code}")
     print(f"range_error = {int(range_err)}")
 
-    body = benchkit.normal_mode(code, env["vdd"]) + AC_BODY.format(headroom=headroom_lines())
+    body = benchkit.normal_mode(code, env["vdd"]) + PORTS + control(
+        "op\n", headroom_lines(), TWO_PORT.format(sweep="lin 200 0.1e9 20e9", stem="sparam"), NOISE)
     text = benchkit.deck(env, f"S-parameters at {env['corner']}, code {code}", body, ["spice/phoda.sp"])
     log = benchkit.run(env, "sparam_ac", text)
     headroom = benchkit.values(log, [f"m2_headroom_mv_{cell}" for cell in CELLS])
@@ -120,10 +104,7 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"m2_headroom_mv = {min(headroom.values()):.4g}")
 
-    forward = read_wrdata(env["dir"] / "forward.txt", ["v(rf_in)", "v(rf_out)"])
-    reverse = read_wrdata(env["dir"] / "reverse.txt", ["v(rf_in)", "v(rf_out)"])
-    net = rf.sparams_from_ac(forward["frequency"], forward["v(rf_in)"], forward["v(rf_out)"],
-                             reverse["v(rf_in)"], reverse["v(rf_out)"])
+    net = measured_net(env["dir"], "sparam")
     figures = rf.band_figures(net) | rf.stability(net)
     noise = read_wrdata(env["dir"] / "noise.txt", ["inoise_spectrum"])
     figures["nf_max_db"] = rf.noise_figure(noise["frequency"], noise["inoise_spectrum"], env["temp"])
@@ -132,7 +113,8 @@ def main():
 
     off_env = dict(env, netlist=env["dir"] / "cells_booster_off.spice")
     off_env["netlist"].write_text(booster_grounded(cells))
-    body = benchkit.normal_mode(code, env["vdd"]) + BOOSTER_OFF_BODY
+    body = benchkit.normal_mode(code, env["vdd"]) + PORTS + control(
+        TWO_PORT.format(sweep="lin 76 3.1e9 10.6e9", stem="booster_off"))
     text = benchkit.deck(off_env, f"S21 with the booster input AC-grounded at {env['corner']}", body, ["spice/phoda.sp"])
     benchkit.run(off_env, "sparam_booster_off", text)
     off = measured_net(env["dir"], "booster_off")

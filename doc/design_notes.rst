@@ -245,8 +245,8 @@ runs, M2 margin read as VDS - VDSsat).
 
 The margin comes from M2 at L = 0.13 um and W = 104 um (a lower VDSsat at
 5 mA than 80/0.2 um) and from M3 at 180 um, and the booster load drops only
-10 mV. In ``sparam`` on the schematic the M2 margin is 107 mV at slow and
-167 mV at slow_hot.
+10 mV. In ``sparam`` with the extracted leaves the M2 margin is 110 mV at slow
+and 132 mV at slow_hot.
 
 1.8 Redesign attempts
 ---------------------
@@ -280,9 +280,13 @@ fast_cold, scratch runs of the schematic).
    * - 4. As 2, with an rsil resistor across the load
      - 10.65 / 11.21 / 8.80 / 9.42 / 11.14
      - 1.77 / 2.12 / 2.12 / 1.36 / 1.48
-   * - 5. Single-finger RF devices, pi interstage with CN1 (present design)
+   * - 5. Single-finger RF devices, pi interstage with CN1
      - 13.95 / 14.71 / 11.47 / 12.29 / 15.11
      - 0.72 / 0.70 / 0.81 / 0.88 / 1.13
+   * - 6. As 5, Lm, Ln and lines searched on the extracted cell (present
+       design, extracted core)
+     - 13.99 / 14.68 / 11.66 / 12.73 / 15.24
+     - 0.66 / 0.73 / 0.97 / 0.88 / 1.26
 
 Attempts 1 to 4 kept the multi-finger RF devices of the first build and
 could not bring the flatness below about 1.4 dB with the M2 margin held at
@@ -291,9 +295,11 @@ their lower bounds. In attempt 3 the rsil part of RL1, in series with the
 shunt-peaking inductor, raised the low-frequency gain at 85 C but lowered
 the resonant peak, so the tilt moved with temperature. In attempt 4 the
 search used a 650 um rsil resistor mostly as a lossy capacitor at the M1
-drain. That finding led to the explicit CN1 of attempt 5. The last row is
-from ``signoff sim signoff/phoda.toml sparam --schematic`` at the five
-corners, with the mirror diodes of section 2.6.
+drain. That finding led to the explicit CN1 of attempt 5. Row 5 is from
+``signoff sim signoff/phoda.toml sparam --schematic`` at the five corners,
+with MV2 at 6.3 um (section 2.6). Row 6 is from ``signoff run`` with the
+drawn gain cells and mirror, after the outside inductors and pads were
+searched again on the extracted cell (section 5.2).
 
 1.9 Gate resistance of multi-finger RF devices
 ----------------------------------------------
@@ -320,9 +326,9 @@ model form.
 ------------------------------------
 
 With M4's gate held at its DC level and AC-grounded (``sparam`` prints
-booster_gain_10g6_db), the booster adds 0.19 dB at 10.6 GHz at tt and
-0.20 dB at slow_hot (``sparam --schematic``). It cannot add the 1.5 dB that
-was asked for at 1.08 V, for two reasons.
+booster_gain_10g6_db), the booster adds 0.11 to 0.17 dB at 10.6 GHz over the
+five corners (``signoff run``, extracted leaves). It cannot add the 1.5 dB
+that was asked for at 1.08 V, for two reasons.
 
 - The loop gain is gm4 RL4 times the follower gain of M3. The booster load
   sets the M3 gate, so its drop I4 RL4 comes straight out of the M2 margin,
@@ -402,13 +408,25 @@ figures come from ``bias_dc``, on the schematic.
 With the redesigned cell and the first mirror diodes (MV2 at 6.5/0.13 um,
 a copy of one M2 finger) the search at slow_hot ended with range_err: the
 untrimmed current at code 0111 spanned -16.7% (slow_hot) to +16.0%
-(fast_cold), while codes 1 to 14 correct -18.5% to +24.5%, so the spread sat
-3% below the middle of the window. MV2 was narrowed to 6.3 um, which raises
-every untrimmed current by 3.2%. The untrimmed current is then +1.7%,
--10.3%, -13.8%, +10.6% and +20.0% at tt, slow, slow_hot, fast and fast_cold,
-and the search ends within 2.2% everywhere (``trim``, schematic). The spread
-of 34 points comes from the reference (VGS/R) and from the mirror, whose
-ratio itself moves by about 10% from ss to ff.
+(fast_cold), while codes 1 to 14 correct -18.5% to +24.5%. MV2 at 6.3 um
+moved the spread into the middle of the window, but left the typical part
+1.7% high, and the 20-sample row at tt then ended at 5.3%. MV2 is now 6.4 um,
+which puts the typical part on code 0111 (+0.09%). The untrimmed current at
+the five corners is +0.09%, -11.9%, -15.3%, +8.9% and +18.0% (tt, slow,
+slow_hot, fast, fast_cold), and the search ends within 1.5% at every corner
+(``signoff run``, extracted leaves). The spread of 33 points comes from the
+reference (VGS/R) and from the mirror, whose ratio itself moves by about
+10% from ss to ff.
+
+With 20 mismatch samples at slow and at slow_hot (``make trim-mismatch``),
+11 of the 40 searches end outside 5%, up to 20.9% at slow_hot, most of them
+with range_err. The shared bias chain adds a random spread of about 3.5%
+(one sigma) to the untrimmed current, mostly from the single MV2 diode, on
+top of the corner spread, and a 4-bit window of 43 points cannot hold both.
+A run with MV2 as four separate 6.35 um diodes and its copy scaled by four
+(schematic, slow_hot) still had 6 of 20 samples outside. The window needs a
+mirror whose ratio does not move with the MOS corner (section 2.7), which is
+left open in ``signoff/pending``.
 
 2.7 PTAT reference over rsil
 ----------------------------
@@ -426,6 +444,47 @@ VGS/R reference was kept. A flat reference will only pay once the mirror's
 ratio is made independent of the MOS corner (its DAC stage and output
 copies run at drain voltages that differ from their diodes). The figures
 come from ``bias_dc`` on the schematic.
+
+
+2.8 Drift of a part trimmed once
+--------------------------------
+
+``make drift`` runs the search at tt (code 0111) and holds that code at the
+other corners. The cell current and the amplifier then follow the reference
+and the mirror over process and temperature, as given in the following
+table (extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - Worst cell current error (%)
+     - +0.18
+     - -11.6
+     - -15.0
+     - +9.1
+     - +18.2
+   * - Average S21 (dB)
+     - 13.99
+     - 13.73
+     - 10.49
+     - 13.49
+     - 16.93
+   * - Flatness (dB)
+     - 0.66
+     - 0.84
+     - 1.14
+     - 1.00
+     - 1.53
+
+A part trimmed once holds the average S21 above 10 dB over the range, and
+its flatness exceeds 1.5 dB only at fast_cold, where its current is 18% high.
 
 
 3. Test circuits
@@ -545,10 +604,16 @@ estimate, which adds more gate capacitance than the drawn cell's wiring
 M3), so the interstage resonance moved up to about 10.5 GHz on the
 extracted cell. Lm, Ln and the line sections, which lie outside the core,
 were searched again on the extracted cell (Lm 1.62 to 1.15 nH, Ln 0.31 to
-0.21 nH). The extracted core then holds 0.69 to 1.28 dB of flatness at the
-five corners (``sparam``), while the schematic reads up to about 2 dB at
-slow_hot (scratch runs), because its estimate is the pessimistic one. The
-signed-off S21 rows use the extracted core.
+0.21 nH, 0.77 and 0.72 nH line sections with 96 and 105 fF pads). The
+extracted core then holds 0.66 to 1.26 dB of flatness at the five corners
+(``signoff run``). On the schematic, whose estimate is the pessimistic one,
+the flatness is 1.50 dB at slow and 1.77 dB at slow_hot and the average
+S21 10.20 dB at slow_hot (``sparam --schematic``). A search for external
+values that held both views within 1.2 dB found none: the extracted cell
+peaks at fast_cold where the schematic droops at slow_hot. The signed-off
+S21 rows use the extracted core. Its extraction holds capacitance only, so
+the resistance of the gate straps is not in it; every finger is contacted
+at both ends to keep that resistance low.
 
 5.3 CPU time of the extracted leaves
 ------------------------------------
@@ -556,13 +621,21 @@ signed-off S21 rows use the extracted core.
 With Magic's extraction in the whole circuit, every finger became its own
 device (488 in the mirror against 38 in its schematic), and ``trim`` took
 227 s of CPU at tt against 14.5 s on the schematic. ``make extract`` now
-merges the parallel fingers of each transistor into one device with m, with
-the same junction areas and perimeters in total and the drain on the side
-of the schematic device (``layout/merge_fingers.py``). The cell Gm of the
-merged and unmerged netlists agree within 0.02% at tt, the mirror drops to
-39 devices, and ``trim`` at tt takes 18.5 s of CPU. Merging into m keeps the
-single-finger gate resistance of the RF model, which merging into ng would
-not (section 1.9).
+merges the parallel fingers of each transistor into one device with m,
+with the same junction areas and perimeters in total and the drain on the
+side of the schematic device (``layout/merge_fingers.py``). The cell Gm of
+the merged and unmerged netlists agree within 0.02% at tt, and the mirror
+drops to 39 devices. Merging into m keeps the single-finger gate resistance
+of the RF model, which merging into ng would not (section 1.9).
+
+The kit draws one length and width deviation for a device whatever its m,
+so a fully merged M2 and M3 carried the mismatch of a single finger, and the
+20-sample trim row at tt ended at 5.95% (3 samples outside). With each
+finger kept apart the row ended at 4.62%, but ``sparam`` and ``testmode``
+ran for over 10 minutes at one corner. M2 and M3 are now merged into four
+devices each, whose draws average, and the row ends at 4.71% with ``trim``
+at 20 to 30 s of CPU. This still overstates their mismatch, by a factor of
+two for M2 and three for M3.
 
 5.4 Planted DAC fault after the mirror was drawn
 ------------------------------------------------

@@ -263,12 +263,15 @@ signoff/phoda.toml``), the others from the schematic.
      - **The trim range is used up.** The search ended on code 14 at slow
        and with range_err at slow_hot and with fast MOS and slow passives.
      - High
-     - MV2 is sized so that the typical untrimmed current sits 2 to 3%
-       high, in the middle of the window. A PTAT reference over rsil was
-       tried and set aside (design notes 2.7).
-     - bias_untrimmed at every corner, and recorded runs of ``trim`` at
-       slow and slow_hot with 20 mismatch samples (design notes 2.6).
-       The passive crossing stays listed in ``signoff/pending``.
+     - MV2 is sized so that the typical part sits on code 0111, and the
+       untrimmed current spans -15.3% to +18.0% over the five corners. Every
+       crossing of ``make crossings`` now trims within 3.3%. A PTAT
+       reference over rsil was tried and set aside (design notes 2.7). With
+       mismatch at slow and slow_hot, 11 of 40 searches still end outside
+       5%, because the bias chain adds about 3.5% of random spread, and this
+       stays open in ``signoff/pending``.
+     - bias_untrimmed at every corner, ``make crossings``, and ``make
+       trim-mismatch`` at slow and slow_hot (design notes 2.6).
    * - 15
      - **The drift of a part trimmed once was never run.**
      - Medium
@@ -282,8 +285,9 @@ signoff/phoda.toml``), the others from the schematic.
      - The tone and the mux reads run in a second transient at the found
        code with the code held as DC levels, with 50 ns tone bursts after
        waited reads.
-     - Every bench prints cpu_s. ``testmode`` takes 65 to 70 s on the
-       schematic and about 95 s extracted at tt.
+     - Every bench prints cpu_s. ``testmode`` takes 110 to 120 s at each
+       corner with the extracted leaves, and no bench takes more than
+       130 s.
    * - 17
      - **The detector rise is below a millivolt.** A meter error of 20 uV
        on each of the four reads moves the read gain by up to 0.6 dB.
@@ -322,8 +326,8 @@ given in the following table.
        window.**
      - High
      - The target stays a fixed 5.0 mA, and the gain is held by margin at
-       typical. The untrimmed current at code 0111 spans -13.8% to +20.0%
-       over the five corners (schematic).
+       typical. The untrimmed current at code 0111 spans -15.3% to +18.0%
+       over the five corners (extracted leaves).
      - bias_untrimmed at every corner and ``bias_dc``.
    * - 20
      - **Extracted RF devices also need pre_layout=0.**
@@ -339,8 +343,9 @@ given in the following table.
      - Medium
      - Each bench is held under 5 minutes of CPU at a corner. The whole
        circuit simulates the drawn leaves from Magic's extraction with the
-       parallel fingers of each transistor merged into one device with m,
-       which gives the same figures with a tenth of the devices.
+       parallel fingers of each transistor merged into devices with m
+       (M2 and M3 into four each), which gives the same figures with a
+       tenth of the devices (design notes 5.3).
      - cpu_s of every bench, and the CI wall time in the README.
    * - 22
      - **Power at the full 43 mW fails after a search.**

@@ -14,7 +14,8 @@ reads.
 
 The forward waves of both lines run from gc1 to gc3. The drain line is fed
 through a 5 nH choke and terminated at the gc1 end, and rf_out is taken at
-the gc3 end.
+the gc3 end. Between M1 and M2 each cell has a pi interstage: the M1 drain
+with RL1 and CN1, Lm outside the core, and the M2 gate.
 
 ```
  rf_in --||--+--Lg/2--+--Lg--+--Lg--+--Lg/2--[50]--||-- vss      vb1 fed here
@@ -32,79 +33,121 @@ the gc3 end.
 
 ## 2. Results
 
-All figures below come from the schematic: no block is drawn yet, so no
-figure is from an extracted layout or from a model. They were printed by
-`signoff run signoff/phoda.toml` on 2026-12-21 in the work tree of commit
-71de753 plus the bench clean-up of the next commit, which leaves every
-circuit unchanged. The verdict was SIGNOFF OPEN, with every failure on the
-list of open items. The whole run took 9 min 29 s of wall time on 8 cores.
-Each S21 row uses the code found by the trim search at its own corner
-(8 at tt, 14 at slow, 6 at fast).
+The gain cell and the bias mirror are drawn (`layout/`), and every bench of
+the whole circuit simulates them from their extraction, with the parallel
+fingers of each transistor merged (`make extract`). The other blocks are
+simulated from their schematics. So the S21 rows, the trim rows and every
+other row below come from the extracted gain cells and mirror in the whole
+circuit, with the rest on the schematic. The table was printed by `signoff
+run signoff/phoda.toml` on 2026-12-21 in the work tree of the commit that
+added this table, with the detector calibration of section 2.3. The verdict
+was SIGNOFF OPEN, with every failure on the list of open items, and the
+whole run took 4 min 24 s of wall time on 8 cores. Each S21 row uses the code
+found by the trim search at its own corner (7 at tt, 12 at slow, 14 at
+slow_hot, 3 at fast, 1 at fast_cold).
 
 ### 2.1 Specification rows
 
-The rows of the specification are given in the following table.
+The rows of the specification at the five corners are given in the
+following table.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Average S21, 3.1 to 10.6 GHz | >= 10 dB | 10.69 | 10.16 | 9.80 | missed at fast, open |
-| Flatness, 3.1 to 10.6 GHz | <= 1.5 dB | 3.97 | 4.71 | 3.60 | missed, open |
-| Largest S11 | <= -7 dB | -16.7 | -15.7 | -17.5 | met |
-| Largest S22 | <= -7 dB | -15.1 | -14.3 | -16.8 | met |
-| Least Rollett K, 0.1 to 20 GHz | > 1 | 35.9 | 44.1 | 36.6 | met |
-| Largest \|Delta\|, 0.1 to 20 GHz | < 1 | 0.972 | 0.966 | 0.977 | met |
-| Bias current error after trim | <= 5 % | 0.10 | 1.49 | 1.19 | met |
-| Same, 20 mismatch samples at tt | <= 5 % | 3.57 worst | | | met |
-| Bias current error at reset code (printed) | | 2.70 | 13.86 | 3.93 | printed |
-| Same, 20 mismatch samples at tt (printed) | | 0.85 to 6.53 | | | printed |
-| Detector gain read against AC S21, 6 GHz | <= 2.5 dB | 0.00 | 0.25 | 0.33 | met |
-| Power, tt, 1.2 V, 27 C | <= 43 mW | 37.6 | | | met |
-| Gain at 6 GHz, whole circuit with the search | >= 10 dB | 11.41 | 10.89 | 10.52 | met |
-| Booster loop phase margin, codes 0 and 15 | >= 45 deg | 180 | 180 | 180 | met |
-| Reference after 10 ns and 100 us ramps | >= 25 uA | 49.9 | 53.1 | 45.9 | met |
-| Reference ripple over the last 1 us | <= 1 % | 0.00 | 0.00 | 0.00 | met |
-| Model S21 at 6 GHz against transistors | <= 1 dB | | | | not built, open |
-| Noise figure, .noise estimate (stretch) | <= 5.5 dB | 7.92 | 8.25 | 8.02 | missed, stretch |
-| IIP3 at 6 GHz from the model (stretch) | >= -12 dBm | | | | not built |
-| Failed checks, SAR bench | 0 | 0 | | | met |
-| Unknown outputs after reset | 0 | 0 | | | met |
-| Routing violations, slack (flow) | 0, >= 0 ns | | | | not built, open |
+| Row | Limit | tt | slow | slow_hot | fast | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Average S21, 3.1 to 10.6 GHz (dB) | >= 10 | 13.99 | 14.68 | 11.66 | 12.73 | 15.24 | met |
+| Flatness, 3.1 to 10.6 GHz (dB) | <= 1.5 | 0.66 | 0.73 | 0.97 | 0.88 | 1.26 | met |
+| Largest S11 (dB) | <= -7 | -16.8 | -20.3 | -20.0 | -14.1 | -14.5 | met |
+| Largest S22 (dB) | <= -7 | -13.8 | -12.8 | -12.9 | -14.5 | -13.9 | met |
+| Least Rollett K, 0.1 to 20 GHz | > 1 | 10.8 | 9.5 | 13.4 | 13.1 | 10.5 | met |
+| Largest \|Delta\|, 0.1 to 20 GHz | < 1 | 0.971 | 0.965 | 0.965 | 0.977 | 0.977 | met |
+| Bias current error after trim (%) | <= 5 | 0.09 | 0.39 | 0.82 | 0.25 | 1.49 | met |
+| Same, 20 mismatch samples at tt (%) | <= 5 | 4.71 worst | | | | | met |
+| Bias current error at the reset code (%, printed) | | 0.09 | 11.87 | 15.25 | 8.86 | 17.98 | printed |
+| Same, 20 mismatch samples at tt (%, printed) | | 0.97 to 7.75 | | | | | printed |
+| Detector gain read against AC S21, 6 GHz (dB) | <= 2.5 | 0.00 | 0.32 | 0.25 | 0.35 | 0.21 | met |
+| Detector rises, in / out, -25 dBm (mV, printed) | | 0.72 / 1.19 | 0.71 / 1.49 | 0.75 / 0.79 | 0.74 / 0.84 | 0.65 / 1.33 | printed |
+| Power, tt, 1.2 V, 27 C (mW) | <= 43 | 40.13 | | | | | met |
+| Gain at 6 GHz, whole circuit with the search (dB) | >= 10 | 13.72 | 14.37 | 11.51 | 12.45 | 14.84 | met |
+| Booster loop phase margin, codes 0 and 15 (deg) | >= 45 | 180 | 180 | 180 | 180 | 180 | met |
+| Reference after 10 ns and 100 us ramps (uA) | >= 25 | 49.9 | 53.1 | 47.7 | 45.9 | 52.7 | met |
+| Reference ripple over the last 1 us (%) | <= 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| Model S21 at 6 GHz against transistors (dB) | <= 1 | | | | | | not built, open |
+| Noise figure, .noise estimate (dB, stretch) | <= 5.5 | 5.47 | 5.13 | 5.80 | 5.99 | 5.44 | missed at slow_hot and fast, stretch |
+| IIP3 at 6 GHz from the model (dBm, stretch) | >= -12 | | | | | | not built |
+| Failed checks, SAR bench | 0 | 0 | | | | | met |
+| Unknown outputs after reset | 0 | 0 | | | | | met |
+| Routing violations, slack (flow) | 0, >= 0 ns | | | | | | not built, open |
+
+The detector read error at tt is zero by construction, because the
+calibration constant comes from that run. The smallest detector rise is
+0.65 mV, so the tester's DC meter must resolve 10 uV: an error of 10 uV on
+each of the four reads then moves the read gain by at most about 0.25 dB.
 
 The phase margin reads 180 deg because the booster loop gain stays below
-unity (at most -6.1 dB, at slow), so the row says nothing about damping
-(design notes, section 1.4). The detector read error at tt is zero by
-construction, because the calibration constant (10.632 dB in
-`benches/detector_cal.txt`) comes from that run.
+unity at every frequency, so the row says nothing about damping. The
+booster adds 0.11 to 0.17 dB at 10.6 GHz against its input AC-grounded
+(`sparam` prints booster_gain_10g6_db), and design notes 1.10 give the
+reason at 1.08 V. M2 keeps 110 mV above VDSsat at slow and 132 mV at
+slow_hot (m2_headroom_mv).
 
-### 2.2 Open items
+On the schematic alone (`signoff sim signoff/phoda.toml sparam --schematic`,
+five corners) the average S21 is 12.54, 13.23, 10.20, 11.28 and 13.77 dB and
+the flatness 0.87, 1.50, 1.77, 0.19 and 0.23 dB at tt, slow, slow_hot, fast
+and fast_cold. The schematic carries the kit's estimate of layout
+parasitics (pre_layout=1), which adds more gate capacitance than the drawn
+cell has, so it misses the redesign's own schematic targets (10.5 dB and
+1.2 dB) at slow_hot and slow. The rows judge the extracted cells (design
+notes 5.2).
 
-The rows and parts that are not met or not built stand in `signoff/pending`
-with their reasons. In short: average S21 at fast and flatness at every
-corner are missed; the Verilog-A model, the layout of the core with its
-kind-analog configuration, the OpenROAD flow of the trim logic, the layout
-and model faults and the datasheet are not built yet.
+### 2.2 Drawn leaves
+
+Each drawn leaf has its own configuration of kind analog, with one row on
+the leaf alone. Both end with SIGNOFF PASS (`signoff run
+signoff/gain_cell.toml` and `signoff/bias_mirror.toml` in the work tree):
+zero DRC errors, an LVS match and the row met at five corners. The gain
+cell's row drives the cell alone with Lm at 1.62 nH, which puts its
+interstage resonance near 10.6 GHz, where the row is most sensitive to the
+drawn capacitance.
+
+| Leaf | Size | Row, extracted | tt | slow | slow_hot | fast | fast_cold |
+|---|---|---|---|---|---|---|---|
+| gain_cell | 113.0 x 59.3 um | Gm at 10.6 GHz (mS), >= 60.5 | 95.4 | 106.0 | 72.7 | 80.7 | 110.0 |
+| bias_mirror | 153.5 x 99.3 um | DAC unit current (uA), 1.98 to 2.30 | 2.142 | 2.018 | 2.055 | 2.232 | 2.246 |
+
+One extracted `cell_gm` run (the cell in `da_core` with its own bias at code
+0111) gives 66.4, 62.2 and 68.6 mS at 3.1, 6 and 10.6 GHz at tt, against
+64.7, 60.3 and 62.8 mS on the schematic, a shift of +0.2, +0.3 and +0.8 dB.
+The planted layout fault (M2 drawn with one finger fewer) is caught by LVS.
 
 ### 2.3 Runs outside CI
 
-`make crossings` runs the shortest bench of each block at crossings of the
-ranges that the corners leave out, and `make boundary` runs the trim search
-with the tester reference on either side of a code boundary. Their results
-are recorded here and in the design notes.
+These runs are recorded here and in the design notes. All use the extracted
+gain cells and mirror.
 
-| Run | Result (schematic) |
+| Run | Result |
 |---|---|
-| `make boundary`, tt | code 8 at 5.090 mA, code 9 at 5.095 mA |
-| `make crossings`, fast MOS, 85 C, 1.08 V | average S21 8.16 dB, 9.06 dB at 6 GHz, trim 0.25 % (open) |
-| `make crossings`, slow MOS, fast passives | average S21 10.22 dB, trim 2.70 % |
-| `make crossings`, fast MOS, slow passives | reference 34.5 uA, trim ends with range_err, 17.7 % (open) |
+| `make calibrate`, tt | C_cal = 11.5508 dB (`benches/detector_cal.txt`), code 7 |
+| `make boundary`, tt | code 7 at 5.045 mA, code 8 at 5.050 mA |
+| `make crossings`, fast MOS, 85 C, 1.08 V | average S21 12.23 dB, every row met |
+| `make crossings`, slow MOS, fast passives | flatness 1.27 dB, trim 3.26 %, every row met |
+| `make crossings`, fast MOS, slow passives | reference 34.4 uA, untrimmed 13.47 %, every row met |
+| `make trim-mismatch`, slow and slow_hot, 20 samples each | 11 of 40 samples end outside 5 %, up to 20.9 % at slow_hot (open) |
+
+The drift of a part trimmed once at typical (`make drift`, code 7 held) is
+given in the following table.
+
+| Corner | tt | slow | slow_hot | fast | fast_cold |
+|---|---|---|---|---|---|
+| Worst cell current error (%) | +0.18 | -11.6 | -15.0 | +9.1 | +18.2 |
+| Average S21 (dB) | 13.99 | 13.73 | 10.49 | 13.49 | 16.93 |
+| Flatness (dB) | 0.66 | 0.84 | 1.14 | 1.00 | 1.53 |
 
 ### 2.4 CPU time
 
-The longest bench is `testmode`: a transient through the search and a
-6 GHz tone with four mux reads takes 146 to 474 s of ngspice CPU at one
-corner on this machine, over the 240 s that was planned, because the tone
-needs about 57 steps a period for 340 ns. The other benches take 5 to 20 s
-a corner.
+Every bench prints the ngspice CPU time of its run as cpu_s, which gates
+nothing. At each corner of the run above, `testmode` took 110 to 120 s,
+`sparam` 22 to 30 s, `trim` 21 to 29 s, `rgc_loop` 9 to 11 s and `startup`
+2 s. A clean-clone run of `.ci/run` on this machine (8 cores) took CI_WALL
+of wall time, with the Debian packages already installed.
 
 ## 3. Use
 
@@ -121,9 +164,11 @@ The project needs the `signoff` command, which is installed on the build
 machine and is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list of open items, `signoff/pending`, which gives the reason and the
-best figure of each. `make crossings` and `make boundary` run the recorded
-runs outside CI (section 2.3), and `make calibrate` renews the detector
-calibration at typical.
+best figure of each. `make crossings`, `make boundary`, `make drift` and
+`make trim-mismatch` run the recorded runs outside CI (section 2.3), and
+`make calibrate` renews the detector calibration at typical. `make layout`
+draws the gain cell and the bias mirror into `build/layout/`, and `make
+extract` writes their merged extraction into `build/extracted/`.
 
 After power-up the host holds rst_n low until vdd is in range, then restores
 the stored trim by driving trim_in and holding trim_load high for at least
@@ -137,9 +182,10 @@ rises before start, so that the half-step source settles.
 |---|---|
 | `xschem/` | leaf cells: gain_cell, bias_ref, bias_mirror, env_det, comparator, amux |
 | `spice/` | da_core, phoda, the Q = 10 inductor models, the trim logic in ngspice (d_cosim) |
+| `layout/` | Magic Tcl scripts of the drawn leaves, the EXTBlock step and the finger merge |
 | `rtl/` | trim_sar (SystemVerilog) and its co-simulation wrapper |
 | `benches/` | ngspice decks and command benches, the tester environment, detector calibration |
-| `phoda/` | measurement code (numpy, scikit-rf): S-parameters, noise, loop gain, tones |
-| `signoff/` | configuration, the locked limits, open items |
+| `phoda/` | measurement code (numpy, scikit-rf): S-parameters, noise, loop gain, tones, RF-mode check |
+| `signoff/` | configurations (the whole circuit and each drawn leaf), the locked limits, open items |
 | `tests/` | unit tests, logic cases, planted faults |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, layout figures and their script |
