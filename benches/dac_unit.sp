@@ -72,6 +72,9 @@ echo "dac_step_ua = $&dac_step_ua"
 echo "idac_code0_ua = $&idac_code0_ua"
 echo "idac_code15_ua = $&idac_code15_ua"
 echo "vdac_code7_v = $&vdac_code7_v"
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc
 
 .end

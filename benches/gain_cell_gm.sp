@@ -11,12 +11,12 @@
 * ----------------------------------------------------------------------------
 * Bias currents
 * ----------------------------------------------------------------------------
-* M1, M2 and M4 are 54 / 2.5, 104 / 6.3 and 12 / 2 times MV1, MV2 and MV4,
+* M1, M2 and M4 are 54 / 2.5, 104 / 6.4 and 12 / 2 times MV1, MV2 and MV4,
 * and MO1, MO2 and MO4 of the mirror are 248, 296 and 32 um. The control
 * block scales the three together until the stack carries its 5.0 mA, as
 * the trim does in the amplifier.
 .param i_scale = 5.0m
-.param i_v2    = {i_scale * 6.3 / 104}
+.param i_v2    = {i_scale * 6.4 / 104}
 .param i_v1    = {i_v2 * 248 / 296}
 .param i_v4    = {i_v2 * 32 / 296}
 
@@ -48,7 +48,7 @@ ib1     vdd vb1 {i_v1}
 ib2     vdd vb2 {i_v2}
 ib4     vdd vb4 {i_v4}
 xmv1    vb1 vb1 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 rfmode=1
-xmv2    vb2 vb2 0 0 sg13_lv_nmos w=6.3u l=0.13u ng=1 m=1 rfmode=1
+xmv2    vb2 vb2 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=1 m=1 rfmode=1
 xmv4    vb4 vb4 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xcv1    vb1 0 cap_cmim w=26u l=26u m=1
 xcv2    vb2 0 cap_cmim w=26u l=26u m=1
@@ -72,4 +72,7 @@ meas ac gm_3g1_ms find gm at=3.1e9
 meas ac gm_6g_ms find gm at=6e9
 meas ac gm_10g6_ms find gm at=10.6e9
 print gm_3g1_ms gm_6g_ms gm_10g6_ms
+
+* CPU time
+echo cpu_s = `python3 $ROOT/phoda/benchkit.py`
 .endc
