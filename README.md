@@ -110,7 +110,7 @@ drawn capacitance.
 
 | Leaf | Size | Row, extracted | tt | slow | slow_hot | fast | fast_cold |
 |---|---|---|---|---|---|---|---|
-| gain_cell | 113.0 x 59.3 um | Gm at 10.6 GHz (mS), >= 60.5 | 96.1 | 106.6 | 73.0 | 81.3 | 110.9 |
+| gain_cell | 113.0 x 59.3 um | Gm at 10.6 GHz (mS), >= 60.9 | 96.1 | 106.6 | 73.0 | 81.3 | 110.9 |
 | bias_mirror | 153.5 x 99.3 um | DAC unit current (uA), 1.98 to 2.30 | 2.142 | 2.018 | 2.055 | 2.232 | 2.246 |
 
 One extracted `cell_gm` run (the cell in `da_core` with its own bias at code
