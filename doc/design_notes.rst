@@ -581,6 +581,39 @@ still modelled the replica as 28 + code, and its two boundary cases failed
 references (33.49 and 33.51 units) now follow the DAC.
 
 
+4.5 Booster figure with CB on ground
+------------------------------------
+
+The first booster figure AC-grounded ng4 itself, which left CB (1.1 pF)
+from xa to ground, and S21 at 10.6 GHz fell by 8 to 11 dB with the booster
+"off". The figure measured the load on xa, not the loop. ``sparam`` now
+moves M4's gate to a node held at ng4's DC level and AC-grounded there, so
+CB and RB4 stay as drawn, and the booster adds 0.11 to 0.17 dB. The slip
+was seen in ``sparam --schematic`` at five corners.
+
+4.6 Extracted cell not recognised
+---------------------------------
+
+The RF-mode check first read only the comment line just above the
+subcircuit. With a netlist of the project's own, signoff writes its
+"extracted by the project" line above the netlist's own "* gain_cell"
+comment, so the check
+took the extracted cell for a schematic and skipped the pre_layout=0 rule.
+It now reads every comment line since the previous subcircuit, and a test
+case holds exactly that header. The slip was seen in the rf_devices and
+gain_cell_extracted figures of ``sparam``.
+
+4.7 Leaf bench after the amplifier's Lm changed
+-----------------------------------------------
+
+When Lm and Ln of the amplifier were moved to 1.15 and 0.21 nH, the same
+change in the drawn gain cell's own bench lowered its Gm at 10.6 GHz to
+50.9 mS at slow_hot, under the row's bound of 60.5 mS, which had been set
+with the old Lm. The bench keeps Lm at 1.62 nH, where the interstage
+resonates near 10.6 GHz and the row is most sensitive to the drawn
+capacitance, and its bound is 80% of the schematic's typical figure
+(60.9 mS). The failure was seen in ``signoff run signoff/gain_cell.toml``.
+
 5. Drawn leaves
 ===============
 
@@ -596,9 +629,10 @@ The mismatch was seen in ``signoff run signoff/gain_cell.toml``.
 5.2 Extracted Gm above the schematic
 ------------------------------------
 
-The drawn cell's Gm at 10.6 GHz was 95.4 mS at tt against 75.6 mS on the
-schematic (``gain_cell_gm``), and its S21 rose by 1.3 to 3.7 dB toward
-10.6 GHz in the whole circuit. The schematic carries the kit's pre_layout=1
+The drawn cell's Gm at 10.6 GHz is 96.1 mS at tt against 76.1 mS on the
+schematic (``gain_cell_gm``, with its Lm of 1.62 nH), and with the first
+outside inductors its S21 rose by 1.3 to 3.7 dB toward 10.6 GHz in the
+whole circuit (``sparam``, extracted leaves). The schematic carries the kit's pre_layout=1
 estimate, which adds more gate capacitance than the drawn cell's wiring
 (286 fF in all, most of it between the drain and source stripes of M2 and
 M3), so the interstage resonance moved up to about 10.5 GHz on the

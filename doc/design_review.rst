@@ -144,10 +144,9 @@ coverage as it stands.
      - The trim bench is held to 60 s, and each fault reruns only its own
        row. The budget was restated as about 80 CPU minutes, near 15 minutes
        on 8 cores and 50 minutes on 2.
-     - Wall time of the sign-off run, recorded in the README: 9 min 29 s
-       on 8 cores. ``trim`` takes about 6 s a run. ``testmode`` takes 146
-       to 474 s of CPU a corner, over its planned 240 s, because of the
-       6 GHz tone.
+     - The wall time of the clean-clone CI run with the machine's core
+       count, recorded in the README, and the cpu_s that each bench prints
+       (findings 16 and 21).
 
 The review also recomputed the inductor model, the line impedance and cutoff,
 the power, the detector levels and square-law error, the 1.8 us search, the
