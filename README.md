@@ -146,10 +146,11 @@ given in the following table.
 Every bench prints the ngspice CPU time of its run as cpu_s, which gates
 nothing. At each corner of the run above, `testmode` took 110 to 120 s,
 `sparam` 22 to 30 s, `trim` 21 to 29 s, `rgc_loop` 9 to 11 s and `startup`
-2 s. A clean-clone run of `.ci/run` (commit ef8175d, empty HOME, CI=true)
-on this machine with 8 cores took 5 min 10 s of wall time, including the
+2 s. A clean-clone run of `.ci/run` (commit ff2aaae, empty HOME, CI=true)
+on this machine with 8 cores took 6 min 2 s of wall time, including the
 package step, the build, the layout, the 185 unit tests and the three
-sign-off runs, and printed the same figures as the table above.
+sign-off runs, and printed the same figures as the table above. Its
+longest bench run was `testmode` at tt, with 145 s of ngspice CPU.
 
 ## 3. Use
 
