@@ -23,7 +23,7 @@ deps: build/.deps
 
 build/.deps:
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check 'scikit-rf==2.3.0' 'pytest==9.2.0'
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check 'scikit-rf==2.3.0' 'pytest==9.2.0' 'matplotlib==3.10.8'
 	@touch $@
 
 # ----------------------------------------------------------------------------
@@ -64,22 +64,44 @@ build/xschem/%.spice: xschem/%.sch
 	@! grep -n 'IS MISSING' $@ || { echo "$@: unresolved symbol"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Behavioural gain cell
+# ----------------------------------------------------------------------------
+
+.PHONY: model
+
+build: model
+model: build/model/gain_cell.osdi
+
+build/model/gain_cell.osdi: model/gain_cell.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # Trim logic
 # ----------------------------------------------------------------------------
 
 IVERILOG   := iverilog -g2012
 SAR_RTL    := rtl/trim_sar.sv
 
-rtl: build/rtl/trim_sar_cosim.vvp build/rtl/tb_trim_sar_cases.vvp
+SAR_MODEL  := tests/sar/replica_model.sv
+
+rtl: build/rtl/trim_sar_cosim.vvp build/rtl/tb_trim_sar_cases.vvp build/rtl/tb_trim_sar_reset.vvp
 
 # Image loaded by d_cosim through ivlng in the SPICE benches
 build/rtl/trim_sar_cosim.vvp: rtl/trim_sar_cosim.sv $(SAR_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -s trim_sar_cosim -o $@ $^
 
-build/rtl/tb_trim_sar_cases.vvp: tests/sar/tb_trim_sar_cases.sv $(SAR_RTL)
+build/rtl/tb_trim_sar_%.vvp: tests/sar/tb_trim_sar_%.sv $(SAR_MODEL) $(SAR_RTL)
 	@mkdir -p build/rtl
-	$(IVERILOG) -s tb_trim_sar_cases -o $@ $^
+	$(IVERILOG) -s tb_trim_sar_$* -o $@ $^
+
+# Trim logic through the stock flow to a routed GDS, by hand. CI runs it
+# through the flow bench only.
+.PHONY: flow
+
+flow:
+	flow/flow.sh build/flow
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI
@@ -117,6 +139,29 @@ drift: build
 	code=$$($(PYTHON) benches/drift.py --found $(DRIFT_RUNS)/search/spec/trim/tt/run.log) && \
 	signoff sim signoff/phoda.toml drift --corner $(DRIFT_CORNERS) --samples 0 -j 2 \
 	    --at hold_code=$$code --out $(DRIFT_RUNS)/held
+
+# Two tones and compression on the transistor amplifier at typical, beside
+# the same figures of the model
+.PHONY: linearity
+
+linearity: build
+	-signoff sim signoff/phoda.toml linearity model --corner tt --samples 0 -j 2 --out build/signoff/linearity
+
+# Touchstone files and datasheet plots at the five corners. Both scripts read
+# the runs themselves and fail on a corner that did not run to its end.
+TOUCHSTONE_RUNS := build/signoff/touchstone
+PLOT_RUNS       := build/signoff/plots
+
+.PHONY: touchstone plots
+
+touchstone: build
+	-signoff sim signoff/phoda.toml sparam --corner $(DRIFT_CORNERS) --samples 0 -j 2 --out $(TOUCHSTONE_RUNS)
+	$(PYTHON) phoda/touchstone.py --runs $(TOUCHSTONE_RUNS) --out build/touchstone
+
+# The S-parameter plot is drawn from the runs of make touchstone.
+plots: touchstone
+	-signoff sim signoff/phoda.toml trim --corner $(DRIFT_CORNERS) --samples 0 -j 2 --out $(PLOT_RUNS)
+	$(PYTHON) doc/plots.py --sparam $(TOUCHSTONE_RUNS) --trim $(PLOT_RUNS) --out doc
 
 # ----------------------------------------------------------------------------
 # Detector calibration

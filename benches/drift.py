@@ -87,7 +87,7 @@ def worst_cell(currents_ma, target_ma=TARGET_MA):
 # ----------------------------------------------------------------------------
 
 def line_lines():
-    lines = [f"let line_ma_{k} = i(l.xdut.{name}.lcore)*1000" for k, name in enumerate(LINE)]
+    lines = [f"let line_ma_{k} = i(l.xdut.xlines.{name}.lcore)*1000" for k, name in enumerate(LINE)]
     lines.append("print " + " ".join(f"line_ma_{k}" for k in range(len(LINE))))
     return "\n".join(lines)
 

@@ -11,9 +11,9 @@ vrf     rfsrc 0 {rf_dc}
 .control
 tran 0.5n 5u 0 2n
 let kind = 1.0025
-let ic1 = (i(l.xdut.xld0.lcore) - i(l.xdut.xld1.lcore))*kind
-let ic2 = (i(l.xdut.xld1.lcore) - i(l.xdut.xld2.lcore))*kind
-let ic3 = (i(l.xdut.xld2.lcore) - i(l.xdut.xld3.lcore))*kind
+let ic1 = (i(l.xdut.xlines.xld0.lcore) - i(l.xdut.xlines.xld1.lcore))*kind
+let ic2 = (i(l.xdut.xlines.xld1.lcore) - i(l.xdut.xlines.xld2.lcore))*kind
+let ic3 = (i(l.xdut.xlines.xld2.lcore) - i(l.xdut.xlines.xld3.lcore))*kind
 meas tran iu1 avg ic1 from=0.5u to=0.9u
 meas tran iu2 avg ic2 from=0.5u to=0.9u
 meas tran iu3 avg ic3 from=0.5u to=0.9u

@@ -614,6 +614,59 @@ resonates near 10.6 GHz and the row is most sensitive to the drawn
 capacitance, and its bound is 80% of the schematic's typical figure
 (60.9 mS). The failure was seen in ``signoff run signoff/gain_cell.toml``.
 
+4.8 Tone window past the record
+-------------------------------
+
+The first tone runs of the ``model`` bench stopped the transient at the end
+of the analysis window, and the tone reader refused every record, because
+the last time point fell a rounding step short of the window. The
+transients now run 0.1 ns past it.
+
+4.9 Trim logic benches
+----------------------
+
+The case bench of the trim logic drives ``trim_sar`` from a model of the
+replica against the reference. The replica carries (26 + code) DAC units
+times a process factor plus a mismatch offset, the half-step source adds
+half a unit at the same factor while test_en is high, and the comparator
+output is unknown for 150 ns after each change, so a decision on an
+unsettled sample shows as an unknown code. Besides every code as a target,
+32 searches with offsets drawn within 0.45 step of the target from a fixed
+seed must end on the target, and 12 with offsets of 0.55 to 1.45 steps must
+end on the neighbouring code. A separate reset bench holds every input
+unknown or toggling before and during reset, and counts unknown bits of
+code, done and range_err at every rising edge for 200 clocks after rst_n
+rises, over five reset sequences. ``benches/logic.py`` runs both and
+reports logic.failures and logic.unknown_outputs. A fall of test_en less
+than about two clocks before the last decision lets the search finish with
+done, because test_en passes through the two-flop synchroniser first.
+
+4.10 Trim logic through the stock flow
+--------------------------------------
+
+``trim_sar`` is taken from RTL to a routed GDS by ``flow/flow.sh`` in the
+kit's stock OpenROAD-flow-scripts, with synthesis by Yosys's built-in slang
+frontend. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners in one session, with a 5% early and late derate in the SDC.
+Timing is repaired once the clock tree is built, with the SDC read again on
+the propagated clock and 0.1 ns of hold margin. The block has 24 registers
+in a 100 um core, and the clock tree is held to a fanout of 8. Fill cells
+are placed ahead of detailed routing, and decap cells are not used.
+
+The SDC times the block against the tester clock of 10 MHz. The tester must
+change its inputs 5 to 30 ns after a rising edge of clk and strobe the
+outputs at least 30 ns ahead of the next one. cmp has no phase to clk and
+enters a synchroniser, so only its wire is bounded (10 ns, no hold check).
+
+The flow bench times the routed design again in OpenSTA, one corner a
+session with that corner's Liberty alone, on parasitics that OpenRCX
+extracts from the routed layout. The platform's rules hold one typical RC
+corner, which is scaled up by 11% at slow and down by 11% at fast. The
+violations are those left by the detailed router plus the errors of the
+kit's KLayout DRC deck (main and full rule sets and antenna rules, density
+aside) on the final GDS. No LVS of the routed block is run, because the
+flow's ``make lvs`` fails as installed.
+
 5. Drawn leaves
 ===============
 
@@ -677,3 +730,77 @@ two for M2 and three for M3.
 The DAC leg fault patched only the schematic, and once the benches
 simulated the extracted mirror the patch no longer reached them. It now
 patches the schematic and the layout script alike and rebuilds both.
+
+6. Behavioural model
+====================
+
+6.1 Model structure
+-------------------
+
+The model of the gain cell is fitted from Y-parameters of one extracted cell
+with its own bias at the found code (``model`` bench, block run). Its Y21
+is flat within 1 dB from 1 to 10 GHz while its phase falls by about 11
+degrees per GHz, and its Y11 and Y22 follow the interstage resonance near
+13 GHz through the Miller capacitances. The structures that were tried are
+given in the following table, each at tt against the transistor amplifier
+at the same code (scratch runs on the extracted cell, 0.1 to 20 GHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - Structure
+     - S21 error at 6 GHz (dB)
+     - Largest S21 error in band (dB)
+   * - Gm with three poles and one zero, Yin and Yout as a plain C and G
+     - +0.55
+     - 0.66
+   * - Gm with three poles and one zero, Yin and Yout sharing the Gm poles
+     - -0.16
+     - 0.43
+   * - Gm with three poles and two zeros, Yin and Yout sharing the Gm poles
+     - -0.04
+     - 0.10
+
+The last is the model. A single series RC at the gate missed Y11 by 42% in
+band, because the input conductance comes from the M1 drain swing through
+Cgd and so follows the interstage. The third pole lands at 5.8 to 7.8 GHz
+and the pair at 13.8 to 14.0 GHz with a Q of 2.0 to 2.4. The two zeros lie
+in the right half-plane and give the cell's excess phase.
+
+6.2 Terms dropped by the compiled model
+---------------------------------------
+
+Twice the compiled model lost a reactive term that its Verilog-A held. With
+the denominator written as a chain of three ddt nodes, the last node of the
+second chain stayed at zero in AC, and later ``cout*ddt(V(d, s))``, written
+beside the other contributions of the drain branch, gave no current at all,
+so Y22 lacked its 121 fF and the model's S22 read -8.4 dB against -13.8 dB.
+The model now builds the denominator as a real pole followed by a biquad and
+writes the charge of each branch inside a single ddt. A unit test compiles
+the model and compares its AC Y-parameters with the fit's formula. Both were
+seen in ngspice AC runs of the compiled model against that formula.
+
+6.3 Operating point of the cubic
+--------------------------------
+
+With the third-order term written as u + a3 u^3, ngspice found no operating
+point for the model amplifier, because its Newton iteration starts from 0 V,
+where u = -0.8 V and the cubic turns the drive over. A compressive a3 is now
+taken as vsat tanh(u / vsat) with vsat = sqrt(-1 / (3 a3)), which has the
+same cubic term, is bounded and converges. The failure was seen in the first
+``model`` run at tt.
+
+6.4 Third-order term
+--------------------
+
+The cell's signal path is AC-coupled through CC, so a DC sweep of the cell
+alone does not show its transfer. The bench sweeps M1's current against its
+gate and M2's current against its own gate bias, and the fit takes the
+input-referred third-order term of the cascade through the interstage
+transimpedance that gives the cell's Gm at 6 GHz. The second-order term of
+each stage enters through that cascade. The tanh is an assumption of the
+model beyond the third order, so the 1 dB compression point that the model
+prints carries it, and the output swing of the drain line is not modelled.
+The IIP3 is taken from two tones at -30 dBm, and the bench fails unless the
+products rise 3 dB per dB between -30 and -20 dBm, within 0.3 dB.

@@ -57,7 +57,10 @@ coverage as it stands.
        (run by ``tests/test_sar_cases.py``) put the reference just above and
        just below the boundary between codes 0111 and 1000. ``make boundary``
        repeats this on the transistors at tt: the search ends on 1000 at
-       5.090 mA and on 1001 at 5.095 mA (schematic).
+       5.090 mA and on 1001 at 5.095 mA (schematic). Twelve Icarus cases
+       (neighbour_00 to neighbour_11) give a mismatch offset that moves the
+       nearest code one step from the target, and the search must end on
+       it.
    * - 3
      - **M2 in triode at slow.** At slow, xa = 0.92 - 0.70 = 0.22 V was the
        whole drain-source voltage of M2, while its overdrive was near 0.3 V
@@ -97,10 +100,13 @@ coverage as it stands.
      - High
      - trim_in[3:0] and trim_load let the host write back its stored code.
        The host holds rst_n low until vdd is in range.
-     - Icarus cases reset_value and host_restore (restore sequence, load and
-       reset) in ``tests/sar/tb_trim_sar_cases.sv``. The drift run of a code
-       found at typical and held at slow and fast is listed in
-       ``signoff/pending``.
+     - Icarus cases reset_value, host_restore, host_restore_every_code,
+       clk_low_keeps_reset_code and clk_restart_loads in
+       ``tests/sar/tb_trim_sar_cases.sv``, and the reset bench
+       ``tests/sar/tb_trim_sar_reset.sv`` (logic.unknown_outputs, 0 in the
+       200 clocks after each of five reset sequences). The drift of a part
+       trimmed once is recorded by ``make drift`` and given in the
+       datasheet (section 7).
    * - 7
      - **Test mode overwrites the trim.** A second insertion that raised
        test_en with the reference off drove the code to 0000 in 1.8 us, and
@@ -109,7 +115,9 @@ coverage as it stands.
      - A search needs its own start input. A search that ends at 0000 or
        1111 restores the previous code and asserts range_err.
      - Icarus cases cmp_stuck_low and cmp_stuck_high (cmp held at 0 and at 1
-       for a whole search) and start_without_test_en.
+       for a whole search), start_without_test_en, search_code_0 and
+       search_code_15 (end codes as targets restore the loaded code),
+       abort_after_3 to abort_after_16 and start_edge_after_held.
    * - 8
      - **First stage cannot drive M2.** M1 at 1.5 mA gave gm1 of 12 to 18 mS
        into 0.25 to 0.4 pF of M2 gate, a gain-bandwidth of 5 to 10 GHz. The
@@ -276,7 +284,8 @@ signoff/phoda.toml``), the others from the schematic.
      - Medium
      - ``make drift`` holds the code found at typical at the other corners
        and prints the cell current and the average S21.
-     - The drift run, recorded in the design notes (2.8).
+     - The drift run, recorded in the design notes (2.8) and the datasheet
+       (section 7).
    * - 16
      - **The test-mode bench is too slow for five corners.** Each
        ``testmode`` transient took 1373 to 1426 s of CPU in CI.
@@ -293,7 +302,9 @@ signoff/phoda.toml``), the others from the schematic.
      - Low
      - The rises are printed, and the meter resolution that the read
        needs is stated for the tester.
-     - ``testmode`` prints dv_in_mv and dv_out_mv at every corner.
+     - ``testmode`` prints dv_in_mv and dv_out_mv at every corner. The
+       datasheet (section 4) gives the 10 uV meter resolution that the
+       read needs.
 
 
 4. Review of the revision

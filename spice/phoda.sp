@@ -1,13 +1,12 @@
 * ============================================================================
 * phoda.sp              distributed amplifier with lines, taps and test path
 * ============================================================================
-* Both lines are lumped 50 ohm T-section ladders, padded with cap_cmim so that
-* L C is equal on both. The forward waves run from gc1 to gc3, so rf_out is
-* taken at the gc3 end and the drain line is fed and terminated at gc1.
-* Inductor names are used by the benches to read the cell currents, because
-* the lines are never extracted.
+* The lines and their taps are in da_lines.sp. Inductor names of the drain
+* line are used by the benches to read the cell currents, because the lines
+* are never extracted.
 
 .include da_core.sp
+.include da_lines.sp
 
 .subckt phoda vdd vss rf_in rf_out iref test_en sel0 sel1 amux_out
 + code_in0 code_in1 code_in2 code_in3 cmp
@@ -43,41 +42,9 @@ xln3    xa3 xb3 ind_q10 l=0.21n
 xln4    xa4 xb4 ind_q10 l=0.21n   $ replica's own Ln, same xa as the cells
 
 * ----------------------------------------------------------------------------
-* Gate line, vb1 fed at its termination
+* Gate and drain lines, detector taps
 * ----------------------------------------------------------------------------
-xcin    rf_in g0  cap_cmim w=57.7u l=57.7u m=1   $ 5 pF DC block, 10 ohm at 3.1 GHz
-xlg0    g0  g1    ind_q10 l=0.385n   $ half section
-xlg1    g1  g2    ind_q10 l=0.77n   $ 50 ohm with the M1 load and pad
-xlg2    g2  g3    ind_q10 l=0.77n
-xlg3    g3  gt    ind_q10 l=0.385n
-xpg1    g1  vss   cap_cmim w=8.0u l=8.0u m=1   $ 96 fF pad, matches the gate delay to the drain line's
-xpg2    g2  vss   cap_cmim w=8.0u l=8.0u m=1
-xpg3    g3  vss   cap_cmim w=8.0u l=8.0u m=1
-xrgt    gt  gtc   vss rppd w=20u l=3.6u m=1 b=0  $ 50 ohm termination
-xcgt    gtc vss   cap_cmim w=57.7u l=57.7u m=1   $ 5 pF keeps vb1 off the termination
-xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0 $ 5 kohm, 100 times the line
-
-* ----------------------------------------------------------------------------
-* Drain line, fed through the choke at the gc1 end
-* ----------------------------------------------------------------------------
-xlch    vdd dt    ind_q10 l=5n      $ 188 ohm at 6 GHz, 0.14 V drop at 15 mA
-xrdt    dt  dtc   vss rppd w=20u l=3.6u m=1 b=0  $ 50 ohm reverse termination
-xcdt    dtc vss   cap_cmim w=57.7u l=57.7u m=1   $ 5 pF, no DC in the termination
-xld0    dt  d1    ind_q10 l=0.36n   $ half section
-xld1    d1  d2    ind_q10 l=0.72n   $ 50 ohm with the M3 drain and pad
-xld2    d2  d3    ind_q10 l=0.72n
-xld3    d3  d0    ind_q10 l=0.36n
-xpd1    d1  vss   cap_cmim w=8.37u l=8.37u m=1   $ 105 fF pad
-xpd2    d2  vss   cap_cmim w=8.37u l=8.37u m=1
-xpd3    d3  vss   cap_cmim w=8.37u l=8.37u m=1
-xcout   d0  rf_out cap_cmim w=57.7u l=57.7u m=1  $ 5 pF DC block
-
-* ----------------------------------------------------------------------------
-* Detector taps: 20 fF at the input, 1/4.5 divider at the output
-* ----------------------------------------------------------------------------
-xcti    g0  tin   cap_cmim w=3.65u l=3.65u m=1   $ 20 fF, the most a tap may add
-xcto    d0  tout  cap_cmim w=2.0u  l=2.0u  m=1   $ 6 fF over 21 fF, 1/4.5 at nominal gain
-xcpo    tout vss  cap_cmim w=3.16u l=3.16u m=1   $ 15 fF, with the detector's 6 fF
+xlines  vdd vss rf_in rf_out g1 g2 g3 d1 d2 d3 vb1 tin tout da_lines
 xdin    vdd vss tin  det_in  nb_det env_det
 xdout   vdd vss tout det_out nb_det env_det
 

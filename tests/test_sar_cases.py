@@ -1,5 +1,5 @@
 # ============================================================================
-# test_sar_cases.py     trim_sar case bench under Icarus
+# test_sar_cases.py     trim_sar case and reset benches under Icarus
 # ============================================================================
 
 import re
@@ -10,27 +10,49 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "tests" / "sar" / "tb_trim_sar_cases.sv"
-SOURCES = [ROOT / "rtl" / "trim_sar.sv"]
+SAR = ROOT / "tests" / "sar"
+SOURCES = [SAR / "replica_model.sv", ROOT / "rtl" / "trim_sar.sv"]
 
 CASES = [
     "reset_value",
     "host_restore",
+    "host_restore_every_code",
     "clk_low_keeps_reset_code",
-    *(f"search_code_{target}" for target in range(1, 15)),
+    "clk_restart_loads",
+    *(f"search_code_{target}" for target in range(16)),
+    "beyond_code_0",
+    "beyond_code_15",
     "boundary_above",
     "boundary_below",
+    *(f"mismatch_{index:02d}" for index in range(32)),
+    *(f"neighbour_{index:02d}" for index in range(12)),
+    "slow_comparator",
     "cmp_stuck_low",
     "cmp_stuck_high",
+    "range_err_cleared",
     "test_en_abort",
+    *(f"abort_after_{clocks}" for clocks in (3, 7, 11, 16)),
+    "search_after_abort",
+    "test_en_fall_after_done",
     "start_without_test_en",
     "second_search",
+    "load_after_search",
     "search_duration",
     "start_held_through_reset",
+    "start_edge_after_held",
+]
+
+RESETS = [
+    "reset_power_up",
+    "reset_during_search",
+    "clock_after_release",
+    "toggling_through_release",
+    "start_held_through_release",
 ]
 
 CASE_LINE = re.compile(r"^(PASS|FAIL) (\w+)(?:: (.*))?$")
 SUMMARY_LINE = re.compile(r"^(\d+) passed, (\d+) failed$")
+UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)$")
 
 
 def tool(name):
@@ -41,14 +63,13 @@ def tool(name):
 
 
 # ----------------------------------------------------------------------------
-# One bench run for every test
+# One run of each bench for every test
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("sar")
-    image = folder / "tb_trim_sar_cases.vvp"
-    built = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(BENCH), *map(str, SOURCES)],
+def run_bench(folder, top):
+    image = folder / f"{top}.vvp"
+    built = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-o", str(image),
+                            str(SAR / f"{top}.sv"), *map(str, SOURCES)],
                            capture_output=True, text=True, timeout=120)
     if built.returncode != 0:
         pytest.fail(f"iverilog failed:\n{built.stdout}{built.stderr}")
@@ -62,14 +83,33 @@ def bench(tmp_path_factory):
     return ran, lines, results
 
 
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("sar_cases"), "tb_trim_sar_cases")
+
+
+@pytest.fixture(scope="module")
+def resets(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("sar_reset"), "tb_trim_sar_reset")
+
+
+@pytest.fixture(params=["cases", "resets"])
+def bench(request):
+    return request.getfixturevalue(request.param), CASES if request.param == "cases" else RESETS
+
+
+# ----------------------------------------------------------------------------
+# Both benches
+# ----------------------------------------------------------------------------
+
 def test_bench_exits_cleanly(bench):
-    ran, lines, _ = bench
+    (ran, lines, _), _ = bench
     assert ran.returncode == 0, f"vvp exited with {ran.returncode}:\n{ran.stdout}{ran.stderr}"
     assert lines, "the bench printed nothing"
 
 
 def test_summary_is_last_and_agrees(bench):
-    _, lines, results = bench
+    (_, lines, results), _ = bench
     assert lines, "the bench printed nothing"
     summary = SUMMARY_LINE.match(lines[-1])
     assert summary, f"last line is not a summary: {lines[-1]!r}"
@@ -79,14 +119,34 @@ def test_summary_is_last_and_agrees(bench):
 
 
 def test_no_unexpected_case(bench):
-    _, _, results = bench
-    assert sorted(set(results) - set(CASES)) == []
+    (_, _, results), names = bench
+    assert sorted(set(results) - set(names)) == []
 
 
 @pytest.mark.parametrize("name", CASES)
-def test_case(bench, name):
-    _, _, results = bench
+def test_case(cases, name):
+    _, _, results = cases
     assert name in results, f"the bench printed no line for {name}"
     assert len(results[name]) == 1, f"{name} was reported {len(results[name])} times"
     verdict, why = results[name][0]
     assert verdict == "PASS", f"{name}: {why}"
+
+
+# ----------------------------------------------------------------------------
+# Reset bench
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", RESETS)
+def test_reset(resets, name):
+    _, _, results = resets
+    assert name in results, f"the reset bench printed no line for {name}"
+    assert len(results[name]) == 1, f"{name} was reported {len(results[name])} times"
+    verdict, why = results[name][0]
+    assert verdict == "PASS", f"{name}: {why}"
+
+
+def test_no_unknown_output_after_reset(resets):
+    _, lines, _ = resets
+    counts = [int(match[1]) for line in lines if (match := UNKNOWN_LINE.match(line))]
+    assert len(counts) == 1, f"{len(counts)} unknown_outputs lines, one expected"
+    assert counts[0] == 0, f"{counts[0]} unknown output bits after reset"

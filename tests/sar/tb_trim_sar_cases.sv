@@ -6,11 +6,22 @@
 
 module tb_trim_sar_cases;
 
-    localparam real PERIOD_NS    = 100.0;
-    localparam real DAC_OFFSET   = 26.0;
-    localparam real CMP_DELAY_NS = 150.0;
-    localparam int  MAX_CLOCKS   = 18;
-    localparam int  WAIT_CLOCKS  = 40;
+    localparam real PERIOD_NS       = 100.0;
+    localparam real FIXED_UNITS     = 26.0;
+    localparam real REFERENCE       = 35.0;
+    localparam real CMP_DELAY_NS    = 150.0;
+    localparam real SLOW_DELAY_NS   = 195.0;
+    localparam int  MAX_CLOCKS      = 18;
+    localparam int  WAIT_CLOCKS     = 40;
+    localparam int  WATCHDOG_US     = 2000;
+
+    // Mismatch draws, offsets in thousandths of a step at the replica's scale
+    localparam int  SEED            = 20261222;
+    localparam int  MISMATCH_CASES  = 32;
+    localparam int  NEIGHBOUR_CASES = 12;
+    localparam int  MISMATCH_LIMIT  = 450;
+    localparam int  NEIGHBOUR_LOW   = 550;
+    localparam int  NEIGHBOUR_HIGH  = 1450;
 
     // ------------------------------------------------------------------------
     // Clock, stimulus and device
@@ -24,6 +35,7 @@ module tb_trim_sar_cases;
     logic [3:0] trim_in;
     logic       trim_load;
     wire        cmp;
+    wire        model_cmp;
     wire  [3:0] code;
     wire        done;
     wire        range_err;
@@ -51,17 +63,23 @@ module tb_trim_sar_cases;
     // Replica against reference
     // ------------------------------------------------------------------------
 
-    // Currents are in DAC units. The replica carries (26 + code) units times
-    // its process factor, and the search adds half a unit to the reference.
-    // The delay stands for the settling of the analog path, so a search that
-    // samples cmp too early after a trial code change reads the old trial.
-    real  replica_scale = 1.0;
-    real  reference     = 35.0;
-    logic cmp_forced    = 1'b0;
-    logic cmp_level     = 1'b0;
+    // The model's output is unknown while it settles, so a decision on an
+    // unsettled sample shows as a wrong or unknown code.
+    replica_model #(.SETTLE_UNKNOWN(1'b1)) replica (
+        .code    (code),
+        .test_en (test_en),
+        .cmp     (model_cmp)
+    );
 
-    wire replica_below = (DAC_OFFSET + code) * replica_scale < reference + 0.5;
-    assign #(CMP_DELAY_NS) cmp = cmp_forced ? cmp_level : replica_below;
+    logic cmp_forced = 1'b0;
+    logic cmp_level  = 1'b0;
+
+    assign cmp = cmp_forced ? cmp_level : model_cmp;
+
+    initial begin
+        #(WATCHDOG_US * 1000.0);
+        $fatal(1, "watchdog: the cases did not finish in %0d us", WATCHDOG_US);
+    end
 
     // ------------------------------------------------------------------------
     // Case bookkeeping
@@ -98,11 +116,17 @@ module tb_trim_sar_cases;
     // Sequences
     // ------------------------------------------------------------------------
 
+    task automatic set_model(input real process, input real offset, input real reference);
+        replica.process   = process;
+        replica.offset    = offset;
+        replica.reference = reference;
+    endtask
+
     task automatic reset_dut();
         clock_running = 1'b1;
         cmp_forced    = 1'b0;
-        replica_scale = 1.0;
-        reference     = 35.0;
+        set_model(1.0, 0.0, REFERENCE);
+        replica.settle_ns = CMP_DELAY_NS;
         rst_n         = 1'b0;
         test_en       = 1'b0;
         start         = 1'b0;
@@ -153,23 +177,106 @@ module tb_trim_sar_cases;
 
     // Process factor that puts the nearest code exactly on the target
     function automatic real scale_for(input int target);
-        return 35.0 / (DAC_OFFSET + target);
+        return REFERENCE / (FIXED_UNITS + target);
     endfunction
 
-    task automatic search_for(input int target);
+    // Code whose replica current lies nearest the reference, found by trying
+    // every code, as a check on the expectation of each drawn case
+    function automatic int nearest_code(input real process, input real offset, input real reference);
+        real error;
+        real best_error;
+        int  best;
+        best       = 0;
+        best_error = 1.0e9;
+        for (int trial = 0; trial <= 15; trial++) begin
+            error = (FIXED_UNITS + trial) * process + offset - reference;
+            if (error < 0.0)
+                error = -error;
+            if (error < best_error) begin
+                best_error = error;
+                best       = trial;
+            end
+        end
+        return best;
+    endfunction
+
+    // One search from reset with the model as set, checked against its
+    // expected end: the code itself, or the held code with range_err
+    task automatic check_search(input logic [3:0] expected, input bit out_of_range);
         int clocks;
-        begin_case();
-        reset_dut();
-        replica_scale = scale_for(target);
         enter_test_mode();
         run_search(clocks);
         if (clocks == 0)
             fault("done never rose");
-        else if (code !== target[3:0])
-            fault($sformatf("code %s, expected %s", bits(code), bits(target[3:0])));
-        else if (range_err !== 1'b0)
-            fault("range_err raised");
+        else if ($isunknown(outputs))
+            fault($sformatf("unknown output: code %b done %b range_err %b", code, done, range_err));
+        else if (code !== expected)
+            fault($sformatf("code %s, expected %s", bits(code), bits(expected)));
+        else if (range_err !== out_of_range)
+            fault($sformatf("range_err %b, expected %b", range_err, out_of_range));
+    endtask
+
+    task automatic search_for(input int target);
+        begin_case();
+        reset_dut();
+        replica.process = scale_for(target);
+        check_search(target[3:0], 1'b0);
         end_case($sformatf("search_code_%0d", target));
+    endtask
+
+    // An end code as the target restores the held code and raises range_err
+    task automatic search_end_code(input int target, input logic [3:0] held);
+        begin_case();
+        reset_dut();
+        load_code(held);
+        replica.process = scale_for(target);
+        check_search(held, 1'b1);
+        end_case($sformatf("search_code_%0d", target));
+    endtask
+
+    // Drawn case: target code, offset in steps at the replica's scale
+    task automatic search_drawn(input string name, input int target, input int offset_milli,
+                                input int expected);
+        real process;
+        real offset;
+        begin_case();
+        reset_dut();
+        process = scale_for(target);
+        offset  = process * offset_milli / 1000.0;
+        set_model(process, offset, REFERENCE);
+        if (nearest_code(process, offset, REFERENCE) != expected)
+            fault($sformatf("bench draw: nearest code %0d, expected %0d",
+                            nearest_code(process, offset, REFERENCE), expected));
+        else
+            check_search(expected[3:0], 1'b0);
+        if (problem != "")
+            problem = $sformatf("%s (target %0d, process %.4f, offset %0d milli-steps)",
+                                problem, target, process, offset_milli);
+        end_case(name);
+    endtask
+
+    // test_en falls the given number of clocks after start rises
+    task automatic abort_after(input int clocks_in);
+        begin_case();
+        reset_dut();
+        load_code(4'b0011);
+        replica.process = scale_for(12);
+        enter_test_mode();
+        @(negedge clk);
+        start = 1'b1;
+        repeat (clocks_in) @(negedge clk);
+        if (code === 4'b0011)
+            fault("no search had begun");
+        test_en = 1'b0;
+        repeat (WAIT_CLOCKS) @(negedge clk);
+        start = 1'b0;
+        if (code !== 4'b0011)
+            fault($sformatf("code %s, expected the saved 0011", bits(code)));
+        else if (done !== 1'b0)
+            fault("done rose");
+        else if (range_err !== 1'b0)
+            fault("range_err rose");
+        end_case($sformatf("abort_after_%0d", clocks_in));
     endtask
 
     // ------------------------------------------------------------------------
@@ -178,11 +285,10 @@ module tb_trim_sar_cases;
 
     initial begin
         int            clocks;
-        int            unknown_outputs;
         int            target;
+        int            draw;
+        int            seed;
         logic [3:0]    held_code;
-
-        unknown_outputs = 0;
 
         // Reset value, with every input unknown while reset is held
         begin_case();
@@ -195,7 +301,6 @@ module tb_trim_sar_cases;
         cmp_forced = 1'b1;
         cmp_level  = 1'bx;
         repeat (3) @(negedge clk);
-        unknown_outputs += $countbits(outputs, 1'bx, 1'bz);
         if ($isunknown(outputs))
             fault($sformatf("unknown output in reset: code %b done %b range_err %b", code, done, range_err));
         else if (code !== 4'b0111 || done !== 1'b0 || range_err !== 1'b0)
@@ -208,8 +313,6 @@ module tb_trim_sar_cases;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (5) @(negedge clk);
-        unknown_outputs += $countbits(outputs, 1'bx, 1'bz);
-        $display("unknown_outputs = %0d", unknown_outputs);
         if ($isunknown(outputs))
             fault($sformatf("unknown output after reset: code %b done %b range_err %b", code, done, range_err));
         else if (code !== 4'b0111 || done !== 1'b0 || range_err !== 1'b0)
@@ -226,6 +329,15 @@ module tb_trim_sar_cases;
         else if (done !== 1'b0 || range_err !== 1'b0)
             fault("done or range_err raised by a load");
         end_case("host_restore");
+
+        begin_case();
+        reset_dut();
+        for (target = 0; target <= 15; target++) begin
+            load_code(target[3:0]);
+            if (code !== target[3:0])
+                fault($sformatf("code %s after loading %s", bits(code), bits(target[3:0])));
+        end
+        end_case("host_restore_every_code");
 
         // The same load with clk held low leaves the reset code
         begin_case();
@@ -247,14 +359,50 @@ module tb_trim_sar_cases;
         clock_running = 1'b1;
         end_case("clk_low_keeps_reset_code");
 
+        // A load held while clk is stopped takes effect once clk runs
+        begin_case();
+        reset_dut();
+        @(negedge clk);
+        clock_running = 1'b0;
+        #(PERIOD_NS);
+        trim_in   = 4'b1001;
+        trim_load = 1'b1;
+        #(5 * PERIOD_NS);
+        if (code !== 4'b0111)
+            fault($sformatf("code %s before clk ran, expected 0111", bits(code)));
+        clock_running = 1'b1;
+        repeat (3) @(negedge clk);
+        trim_load = 1'b0;
+        repeat (3) @(negedge clk);
+        if (code !== 4'b1001)
+            fault($sformatf("code %s after clk ran, expected 1001", bits(code)));
+        end_case("clk_restart_loads");
+
         // Every target code reachable by the search
         for (target = 1; target <= 14; target++)
             search_for(target);
 
+        // The end codes as targets
+        search_end_code(0, 4'b1001);
+        search_end_code(15, 4'b0110);
+
+        // Targets beyond the end codes, with the reset code held
+        begin_case();
+        reset_dut();
+        replica.process = REFERENCE / (FIXED_UNITS - 3.0);
+        check_search(4'b0111, 1'b1);
+        end_case("beyond_code_0");
+
+        begin_case();
+        reset_dut();
+        replica.process = REFERENCE / (FIXED_UNITS + 19.0);
+        check_search(4'b0111, 1'b1);
+        end_case("beyond_code_15");
+
         // Reference on either side of the boundary between codes 7 and 8
         begin_case();
         reset_dut();
-        reference = 33.51;
+        replica.reference = 33.51;
         enter_test_mode();
         run_search(clocks);
         if (code !== 4'b1000)
@@ -263,12 +411,43 @@ module tb_trim_sar_cases;
 
         begin_case();
         reset_dut();
-        reference = 33.49;
+        replica.reference = 33.49;
         enter_test_mode();
         run_search(clocks);
         if (code !== 4'b0111)
             fault($sformatf("reference below the boundary gave %s, expected 0111", bits(code)));
         end_case("boundary_below");
+
+        // Mismatch offsets within half a step of the target
+        seed = SEED;
+        for (int index = 0; index < MISMATCH_CASES; index++) begin
+            target = $dist_uniform(seed, 1, 14);
+            draw   = $dist_uniform(seed, -MISMATCH_LIMIT, MISMATCH_LIMIT);
+            search_drawn($sformatf("mismatch_%02d", index), target, draw, target);
+        end
+
+        // Offsets that move the nearest code one step from the target
+        for (int index = 0; index < NEIGHBOUR_CASES; index++) begin
+            target = $dist_uniform(seed, 2, 13);
+            draw   = $dist_uniform(seed, NEIGHBOUR_LOW, NEIGHBOUR_HIGH);
+            if (index % 2 == 1)
+                draw = -draw;
+            search_drawn($sformatf("neighbour_%02d", index), target, draw, draw > 0 ? target - 1 : target + 1);
+        end
+
+        // A comparator that settles just inside the two clocks it is given
+        begin_case();
+        reset_dut();
+        replica.settle_ns = SLOW_DELAY_NS;
+        replica.process   = scale_for(10);
+        check_search(4'd10, 1'b0);
+        if (problem == "") begin
+            reset_dut();
+            replica.settle_ns = SLOW_DELAY_NS;
+            replica.process   = scale_for(5);
+            check_search(4'd5, 1'b0);
+        end
+        end_case("slow_comparator");
 
         // Comparator stuck low, then stuck high: code restored, range_err
         begin_case();
@@ -301,11 +480,21 @@ module tb_trim_sar_cases;
             fault("range_err low");
         end_case("cmp_stuck_high");
 
+        // A search after one that ended out of range clears range_err
+        begin_case();
+        reset_dut();
+        replica.process = scale_for(15);
+        check_search(4'b0111, 1'b1);
+        replica.process = scale_for(6);
+        if (problem == "")
+            check_search(4'd6, 1'b0);
+        end_case("range_err_cleared");
+
         // test_en falls in the middle of a search
         begin_case();
         reset_dut();
         load_code(4'b0011);
-        replica_scale = scale_for(12);
+        replica.process = scale_for(12);
         enter_test_mode();
         @(negedge clk);
         start = 1'b1;
@@ -323,10 +512,49 @@ module tb_trim_sar_cases;
             fault("range_err rose");
         end_case("test_en_abort");
 
+        // The same fall at each bit of the search. The synchroniser delays it
+        // by two edges, so the fall after 16 clocks reaches the search on the
+        // edge that decides the last bit.
+        abort_after(3);
+        abort_after(7);
+        abort_after(11);
+        abort_after(16);
+
+        // A search after an abort
+        begin_case();
+        reset_dut();
+        load_code(4'b0011);
+        replica.process = scale_for(12);
+        enter_test_mode();
+        @(negedge clk);
+        start = 1'b1;
+        repeat (6) @(negedge clk);
+        test_en = 1'b0;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+        if (code !== 4'b0011)
+            fault($sformatf("code %s after the abort, expected 0011", bits(code)));
+        replica.process = scale_for(2);
+        if (problem == "")
+            check_search(4'd2, 1'b0);
+        end_case("search_after_abort");
+
+        // test_en falling after done keeps the found code
+        begin_case();
+        reset_dut();
+        replica.process = scale_for(13);
+        check_search(4'd13, 1'b0);
+        @(negedge clk);
+        test_en = 1'b0;
+        repeat (10) @(negedge clk);
+        if (code !== 4'd13)
+            fault($sformatf("code %s after test_en fell, expected 1101", bits(code)));
+        end_case("test_en_fall_after_done");
+
         // start without test_en
         begin_case();
         reset_dut();
-        replica_scale = scale_for(3);
+        replica.process = scale_for(3);
         held_code = code;
         @(negedge clk);
         start = 1'b1;
@@ -343,12 +571,12 @@ module tb_trim_sar_cases;
         // A second search after done
         begin_case();
         reset_dut();
-        replica_scale = scale_for(5);
+        replica.process = scale_for(5);
         enter_test_mode();
         run_search(clocks);
         if (clocks == 0 || code !== 4'd5)
             fault($sformatf("first search gave %s", bits(code)));
-        replica_scale = scale_for(11);
+        replica.process = scale_for(11);
         run_search(clocks);
         if (clocks == 0)
             fault("done did not rise again");
@@ -356,10 +584,23 @@ module tb_trim_sar_cases;
             fault($sformatf("second search gave %s, expected 1011", bits(code)));
         end_case("second_search");
 
+        // Host load after a search replaces the found code
+        begin_case();
+        reset_dut();
+        replica.process = scale_for(4);
+        check_search(4'd4, 1'b0);
+        @(negedge clk);
+        test_en = 1'b0;
+        repeat (3) @(negedge clk);
+        load_code(4'b1011);
+        if (code !== 4'b1011)
+            fault($sformatf("code %s after the load, expected 1011", bits(code)));
+        end_case("load_after_search");
+
         // Duration, counted from the first edge that samples start high
         begin_case();
         reset_dut();
-        replica_scale = scale_for(9);
+        replica.process = scale_for(9);
         enter_test_mode();
         run_search(clocks);
         if (clocks == 0)
@@ -384,6 +625,25 @@ module tb_trim_sar_cases;
         start   = 1'b0;
         test_en = 1'b0;
         end_case("start_held_through_reset");
+
+        // The next rising edge of start after that does search
+        begin_case();
+        reset_dut();
+        replica.process = scale_for(11);
+        @(negedge clk);
+        rst_n   = 1'b0;
+        start   = 1'b1;
+        test_en = 1'b1;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (10) @(negedge clk);
+        start = 1'b0;
+        repeat (3) @(negedge clk);
+        if (code !== 4'b0111)
+            fault($sformatf("code moved to %s before the new edge", bits(code)));
+        else
+            check_search(4'd11, 1'b0);
+        end_case("start_edge_after_held");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
