@@ -12,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from phoda import benchkit                          # noqa: E402
 from model import compression, two_tone             # noqa: E402
 
-# Coarser than the model bench's sweep, because each step is a transient of
-# the whole transistor amplifier
-SWEEP_DBM = [float(p) for p in range(-20, 8, 2)]
+# Fewer steps than the model bench's sweep, closer near the 1 dB point, to
+# keep the transients of the whole amplifier within 5 minutes of CPU
+SWEEP_DBM = [-20.0, -16.0, -13.0, -11.0, -10.0, -9.0, -8.0, -6.0]
 
 
 def main():

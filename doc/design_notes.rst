@@ -804,3 +804,18 @@ model beyond the third order, so the 1 dB compression point that the model
 prints carries it, and the output swing of the drain line is not modelled.
 The IIP3 is taken from two tones at -30 dBm, and the bench fails unless the
 products rise 3 dB per dB between -30 and -20 dBm, within 0.3 dB.
+
+6.5 Model linearity against the transistors
+-------------------------------------------
+
+Two tones of -30 and -20 dBm at 5.95 and 6.05 GHz on the transistor
+amplifier at tt (``make linearity``, extracted core) give an IIP3 of
+-1.04 dBm, and one tone at 6 GHz an input 1 dB compression point of
+-9.72 dBm. The model gives 1.66 and -7.13 dBm in the same run, 2.7 and
+2.6 dB higher. The DC sweeps miss what acts only at 6 GHz, such as the
+nonlinear gate and junction capacitances and the swing of the internal
+nodes, and the model leaves out the drain swing. The IIP3 row is a stretch
+row and is met by both, and the datasheet gives the transistor figures
+beside the model's. The transistor run took 244 s of CPU, so it stays a
+recorded run outside CI.
+

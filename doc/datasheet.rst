@@ -1,0 +1,812 @@
+.. ============================================================================
+.. datasheet.rst         PHODA distributed amplifier datasheet
+.. ============================================================================
+
+===================================================
+PHODA 3.1 to 10.6 GHz distributed amplifier, SG13G2
+===================================================
+
+1. Design
+=========
+
+PHODA is the wideband gain block of a 3.1 to 10.6 GHz UWB radio. It is a
+three-stage distributed amplifier on IHP SG13G2 (sg13_lv MOS, rsil, rppd and
+cap_cmim) for a supply of 1.08 to 1.32 V and -40 to 85 C, with at least 10 dB
+of average S21 over the band. Both ports are 50 ohm and AC-coupled.
+
+Each gain cell is an inductively coupled common-source stage driving a
+regulated cascode. M1 drives a pi interstage (its drain with RL1 and CN1,
+the series inductor Lm, and the M2 gate through CC). M2 and M3 form the
+cascode, with the peaking inductor Ln at the regulated node xa. The booster
+M4 senses xa through the cap_cmim CB, is biased through rppd, and drives the
+M3 gate. The gate and drain lines are lumped, velocity-matched 50 ohm
+ladders. The drain line is fed through a 5 nH choke at the gc1 end, where
+its reverse termination sits, and rf_out is taken at the gc3 end. Every
+inductor is a lumped model with a Q of 10 at 6 GHz outside the drawn core.
+
+A bias mirror from an rppd reference sets the cell current through a 4-bit
+binary DAC. A replica cell, a comparator and a successive-approximation
+search (``trim_sar``) trim that current in test mode against a reference
+current from the tester. Two envelope detectors and a test mux let the
+tester read the gain with one CW tone and DC reads.
+
+1.1 Block diagram
+-----------------
+
+The signal path and the test path are shown below.
+
+.. code-block:: text
+
+    rf_in --||--+--Lg/2--+--Lg--+--Lg--+--Lg/2--[50]--||-- vss     vb1 fed here
+                |        |      |      |
+             det_in     gc1    gc2    gc3       gain cell gcK:
+                         |      |      |          M1 -Lm- ||CC - M2 -xa- Ln -xb- M3
+    vss --||--[50]--+--Ld/2--+--Ld--+--Ld--+--Ld/2--||-- rf_out    M4 senses xa via ||CB,
+                    |                              |               drives the M3 gate
+                  choke -- vdd                  det_out
+
+    replica cell (4th copy, own Ln) -> iref pin <- tester reference, + half step
+    comparator(iref, vcm) -> trim_sar -> code[3:0] -> bias DAC -> vb1, vb2, vb4
+    test mux (sel): det_out, det_in, vb2, xa of gc2 -> amux_out
+
+1.2 Main figures
+----------------
+
+The main figures at the worst of the five corners are given in the
+following table. Section 5 gives each corner and the run behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 18 16 16
+
+   * - Figure
+     - Worst corner
+     - Value
+     - Source
+   * - Average S21, 3.1 to 10.6 GHz
+     - slow_hot
+     - 11.66 dB
+     - extracted core
+   * - Flatness about the average
+     - fast_cold
+     - 1.26 dB
+     - extracted core
+   * - S11, S22 in band
+     - fast, slow
+     - -14.1, -12.8 dB
+     - extracted core
+   * - Bias current error after trim
+     - fast_cold
+     - 1.49 %
+     - extracted core
+   * - Supply power (tt, 1.2 V, 27 C)
+     - tt
+     - 40.13 mW
+     - extracted core
+   * - IIP3 at 6 GHz
+     - slow
+     - -0.5 dBm
+     - model
+
+2. Ports
+========
+
+The ports of the IP are listed in the following table. The trim logic
+(``trim_sar``) is part of the IP, and its ports are the IP's logic ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, one supply for RF, bias and logic
+   * - rf_in, rf_out
+     - RF
+     - 50 ohm, AC-coupled by 5 pF cap_cmim
+   * - clk
+     - in
+     - search clock from the tester, 10 MHz at most
+   * - rst_n
+     - in
+     - asynchronous reset, the code returns to 0111
+   * - test_en
+     - in
+     - test mode: comparator, replica booster, mux and half-step source on
+   * - start
+     - in
+     - a rising edge while test_en is high starts a search
+   * - trim_in[3:0], trim_load
+     - in
+     - code written by the host to restore a stored trim
+   * - sel[1:0]
+     - in
+     - test mux channel (table in section 3.2)
+   * - amux_out
+     - out
+     - test mux output, DC, into the tester's meter (10 pF)
+   * - iref
+     - in
+     - reference current from the tester, 5.0 mA into the pin
+   * - code[3:0], done, range_err
+     - out
+     - trim code, end of search, search ended at 0000 or 1111
+
+3. Operation
+============
+
+3.1 Normal mode
+---------------
+
+With test_en low the amplifier runs on the held code. The detectors stay on,
+while the mux, the comparator tail, the half-step source and the replica
+booster are off, and the iref pin carries no current. The code holds its
+last value until a search, a load or a reset changes it.
+
+3.2 Test mode and trim search
+-----------------------------
+
+Raising test_en turns on the test circuits only. A search starts on a
+rising edge of start while test_en is high, synchronised to clk. The search
+tries each bit from the MSB down and keeps it while the comparator reports
+the replica current below the reference (cmp = 1). A half-step current is
+added to iref during the search, so the search ends on the nearest code.
+Each bit takes four clocks, so a search at 10 MHz lasts 1.8 us, and done
+rises after the LSB. A fall of test_en during a search, or a search that
+ends at 0000 or 1111, restores the code held before it, and the latter
+raises range_err.
+
+The mux channels are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - sel[1:0]
+     - Channel
+   * - 00
+     - det_out, output detector
+   * - 01
+     - det_in, input detector
+   * - 10
+     - vb2, cascode bias
+   * - 11
+     - xa of gc2, through 20 kohm
+
+3.3 Power-up and restore
+------------------------
+
+The code is volatile. After power-up the host holds rst_n low until vdd is
+in range, and the code is then 0111. The host restores its stored code by
+driving trim_in and holding trim_load high for at least two rising edges of
+clk. The load is synchronous, so the host must drive clk (10 MHz at most)
+while it loads. A load with clk held low leaves the reset code.
+
+4. Tester procedure
+===================
+
+The production test trims the part and reads its gain with one CW tone and
+DC reads. The sequence, as the ``testmode`` and ``trim`` benches run it at
+10 MHz, is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 72
+
+   * - Step
+     - Time
+     - Action
+   * - 1
+     - 0
+     - vdd on, rst_n low, clk running
+   * - 2
+     - 0.2 us
+     - rst_n high (code 0111)
+   * - 3
+     - 1.0 us
+     - test_en high, 5.0 mA into iref
+   * - 4
+     - 2.05 us
+     - start high, after 1 us for the half-step source to settle
+   * - 5
+     - 4.05 us
+     - read done, code and range_err (the search ends within 18 clocks of
+       start). Reject the part on range_err.
+   * - 6
+     - after done
+     - with sel = 00 and then 01, read amux_out with the tone off, then
+       with a -25 dBm tone at 6 GHz on rf_in, waiting 1 us for each read
+       with the tone off
+   * - 7
+     - end
+     - test_en low. Store the code for the host.
+
+The gain is read as G = 10 log10(dV_out / dV_in) + C_cal, where dV_out and
+dV_in are the rises of det_out and det_in with the tone on, and C_cal is
+11.5508 dB. C_cal comes from one ``testmode`` run at tt (``make
+calibrate``, code 0111, extracted core), and it is the same at every corner.
+The read agrees with the AC S21 at 6 GHz within 0.35 dB at every corner
+(section 5.3).
+
+The smallest detector rise at -25 dBm is 0.65 mV (fast_cold), so the
+tester's DC meter must resolve 10 uV. An error of 10 uV on each of the four
+reads then moves the read gain by at most about 0.25 dB. amux_out settles
+into the meter's 10 pF with a time constant of 120 to 160 ns, so each read
+needs at least 1 us after a switch of the mux or the tone.
+
+5. Electrical characteristics
+=============================
+
+The figures in this section are printed by ``signoff run
+signoff/phoda.toml`` in the work tree of commit 2832851 on 2026-12-22
+(run A). Every bench of the whole circuit simulates the gain cells and the
+bias mirror from their drawn layouts, extracted by Magic with the parallel
+fingers merged, and the other blocks from their schematics. The model
+figures come from the behavioural model fitted in the same run (section 6).
+The plots come from ``make plots`` (run B), which runs ``sparam`` and
+``trim`` again at the five corners on the same circuit, and each plot names
+its run folder and commit.
+Each S21 figure uses the code that the search found at its corner (7 at tt,
+12 at slow, 14 at slow_hot, 4 at fast, 1 at fast_cold).
+
+The corners are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 46
+
+   * - Corner
+     - MOS
+     - vdd
+     - Temp.
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+
+5.1 Small-signal
+----------------
+
+The small-signal figures over the band are given in the following table.
+They come from two AC runs with 50 ohm ports (``sparam``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - Average S21, 3.1 to 10.6 GHz (dB)
+     - >= 10
+     - 13.99
+     - 14.68
+     - 11.66
+     - 12.73
+     - 15.24
+   * - Flatness, largest abs(S21 - average) (dB)
+     - <= 1.5
+     - 0.66
+     - 0.73
+     - 0.97
+     - 0.88
+     - 1.26
+   * - Largest S11 in band (dB)
+     - <= -7
+     - -16.8
+     - -20.3
+     - -20.0
+     - -14.1
+     - -14.5
+   * - Largest S22 in band (dB)
+     - <= -7
+     - -13.8
+     - -12.8
+     - -12.9
+     - -14.5
+     - -13.9
+   * - Least Rollett K, 0.1 to 20 GHz
+     - > 1
+     - 10.8
+     - 9.5
+     - 13.4
+     - 13.1
+     - 10.5
+   * - Largest abs(Delta), 0.1 to 20 GHz
+     - < 1
+     - 0.971
+     - 0.965
+     - 0.965
+     - 0.977
+     - 0.977
+   * - Gain at 6 GHz, whole circuit after the search (dB)
+     - >= 10
+     - 13.72
+     - 14.37
+     - 11.51
+     - 12.45
+     - 14.84
+
+The last row comes from the whole-circuit transient of ``testmode``, with
+the trim logic acting during the search and the tone applied at the found
+code. S21, S11 and S22 against frequency are shown below (``make plots``,
+run B).
+
+.. image:: sparam_corners.png
+   :width: 100%
+
+5.2 Bias trim
+-------------
+
+The cell bias current errors against the 5.0 mA target are given in the
+following table (``trim``, worst of the three cells).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - Error after trim (%)
+     - <= 5
+     - 0.09
+     - 0.39
+     - 0.82
+     - 0.25
+     - 1.49
+   * - Error at the reset code 0111 (%)
+     - printed
+     - 0.09
+     - 11.87
+     - 15.25
+     - 8.86
+     - 17.98
+
+With the 20 mismatch samples of the locked seeds at tt the worst error after
+trim is 4.71 %, and the error at the reset code spans 0.97 to 7.75 %. The
+trim errors by corner are shown below (``make plots``, run B).
+
+.. image:: trim_corners.png
+   :width: 80%
+
+5.3 Test mode
+-------------
+
+The gain read by the detectors is given in the following table
+(``testmode``, -25 dBm at 6 GHz, C_cal of section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - Read against AC S21 at 6 GHz (dB)
+     - <= 2.5
+     - 0.00
+     - 0.32
+     - 0.25
+     - 0.35
+     - 0.21
+   * - Rise of det_in (mV)
+     - printed
+     - 0.72
+     - 0.71
+     - 0.75
+     - 0.74
+     - 0.65
+   * - Rise of det_out (mV)
+     - printed
+     - 1.19
+     - 1.49
+     - 0.79
+     - 0.84
+     - 1.33
+
+The read error at tt is zero by construction, because C_cal comes from that
+corner.
+
+5.4 Power, stability and start-up
+---------------------------------
+
+The supply power in normal mode at tt, 1.2 V and 27 C is 40.13 mW against
+a limit of 43 mW (``power``). The further rows are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - Booster loop phase margin, codes 0 and 15 (deg)
+     - >= 45
+     - 180
+     - 180
+     - 180
+     - 180
+     - 180
+   * - Reference after 10 ns and 100 us ramps (uA)
+     - >= 25
+     - 49.9
+     - 53.1
+     - 47.7
+     - 45.9
+     - 52.7
+   * - Reference ripple over the last 1 us (%)
+     - <= 1
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - M2 margin above VDSsat (mV)
+     - printed
+     - 283
+     - 113
+     - 131
+     - 453
+     - 431
+
+The phase margin reads 180 deg because the booster loop gain stays below
+unity at every frequency (``rgc_loop``). The booster adds 0.12 to 0.17 dB
+of S21 at 10.6 GHz against its input AC-grounded.
+
+5.5 Noise
+---------
+
+The noise figure is an estimate from ngspice's .noise analysis, whose
+devices are silent in transient. The largest noise figure over the band is
+given in the following table (``sparam``, stretch row, no limit binds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 10 10 10 10
+
+   * - Figure
+     - Goal
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - Largest noise figure, 3.1 to 10.6 GHz (dB)
+     - <= 5.5
+     - 5.47
+     - 5.13
+     - 5.80
+     - 5.99
+     - 5.44
+
+5.6 Linearity
+-------------
+
+Linearity comes from the behavioural model (section 6), because a two-tone
+transient of the transistor amplifier is too long for every run. The
+figures are given in the following table (``model``, tones at 5.95 and
+6.05 GHz of -30 dBm each, and one 6 GHz tone stepped from -20 to +6 dBm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 10 10 10 10
+
+   * - Figure
+     - Goal
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - IIP3 at 6 GHz (dBm)
+     - >= -12
+     - 1.66
+     - -0.50
+     - 1.48
+     - 2.39
+     - 1.24
+   * - Input 1 dB compression at 6 GHz (dBm)
+     - printed
+     - -7.13
+     - -9.14
+     - -7.30
+     - -6.41
+     - -7.51
+
+The model takes the cell's third-order term from DC sweeps of its two
+stages and does not model the swing limit of the drain line, so the
+compression point is that of the cells' transconductance. At tt the same
+tones on the transistor amplifier (``make linearity``, 2026-12-22,
+extracted core) give an IIP3 of -1.04 dBm and an input 1 dB compression
+point of -9.72 dBm, 2.7 and 2.6 dB below the model's figures. The model's
+linearity figures are therefore optimistic by about that much.
+
+6. Behavioural model and system files
+=====================================
+
+6.1 Model
+---------
+
+``model/gain_cell.va`` is a gain cell for OpenVAF with three ports (g, d,
+s). Its equations are
+
+.. code-block:: text
+
+    D(s)  = (1 + s/wr) (1 + s/(qi wi) + s^2/wi^2)
+    Gm(s) = -gm0 (1 + tz1 s + tz2 s^2) / D(s)
+    Yin   = s cin + s (cm0 + cm1 s + cm2 s^2) / D(s)
+    Yout  = gout + s cout + s (co0 + co1 s + co2 s^2) / D(s)
+
+with the drive vsat tanh(u / vsat), vsat = sqrt(-1 / (3 a3)), in place of
+the gate offset u = v(g) - vgs0. wr is the pole of the regulated node, wi
+and qi the interstage pair, all in rad/s. The ``model`` bench fits the card
+at each corner from block runs of one extracted cell at the found code
+(Y-parameters from 0.1 to 20 GHz and DC sweeps of M1 and M2) and writes it
+as gain_cell_fit.mod in its run folder. Three model cells in the amplifier's
+own lines give the model amplifier.
+
+6.2 Agreement with the transistors
+----------------------------------
+
+The model amplifier against the transistor amplifier at the same code is
+given in the following table (``model``, run A).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - S21 at 6 GHz, model against transistors (dB)
+     - <= 1
+     - 0.04
+     - 0.05
+     - 0.07
+     - 0.04
+     - 0.02
+   * - Largest S21 difference in band (dB)
+     - printed
+     - 0.10
+     - 0.10
+     - 0.12
+     - 0.09
+     - 0.07
+   * - Average S21 of the model (dB)
+     - >= 10
+     - 13.98
+     - 14.67
+     - 11.65
+     - 12.73
+     - 15.24
+
+6.3 Touchstone files
+--------------------
+
+``make touchstone`` runs ``sparam`` at the five corners and writes
+``build/touchstone/phoda_<corner>.s2p`` (50 ohm, 0.1 to 20 GHz, 200
+points, real and imaginary). The comment lines of each file give its run
+folder, corner, trim code, average S21 and commit, and the cells simulated
+from their extraction. The files are built on demand and are not kept in
+the repository.
+
+7. Drift of a part trimmed once
+===============================
+
+A part is trimmed once near 27 C and then runs on that code. ``make
+drift`` runs the search at tt (code 0111) and holds the code at the other
+corners (2026-12-21, extracted core). The results are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - Worst cell current error (%)
+     - +0.18
+     - -11.6
+     - -15.0
+     - +9.1
+     - +18.2
+   * - Average S21 (dB)
+     - 13.99
+     - 13.73
+     - 10.49
+     - 13.49
+     - 16.93
+   * - Flatness (dB)
+     - 0.66
+     - 0.84
+     - 1.14
+     - 1.00
+     - 1.53
+
+The current follows the reference and the mirror over process and
+temperature. The average S21 stays above 10 dB, and the flatness exceeds
+1.5 dB at fast_cold. The specification's S21 rows use the code found at
+each corner.
+
+8. Untrimmed spread
+===================
+
+At the reset code 0111 the cell current is +0.09, -11.87, -15.25, +8.86 and
++17.98 % off target at tt, slow, slow_hot, fast and fast_cold (``trim``,
+run A). Codes 1 to 14 correct -18.5 % to +24.5 % with rounding. The
+recorded runs at the crossings of the ranges (``make crossings``,
+2026-12-21) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Crossing
+     - Result
+   * - fast MOS, 85 C, 1.08 V
+     - average S21 12.23 dB, every row met
+   * - slow MOS, fast passives
+     - flatness 1.27 dB, trim 3.26 %, every row met
+   * - fast MOS, slow passives
+     - reference 34.4 uA, untrimmed 13.47 %, every row met
+
+With the 20 mismatch samples at slow and at slow_hot (``make
+trim-mismatch``), 11 of 40 searches end outside 5 % (section 11).
+
+9. Drawn core
+=============
+
+The gain cell and the bias mirror are drawn in Magic Tcl scripts
+(``layout/``) and pass DRC and LVS in their own configurations. The
+replica is a fourth copy of the gain cell. Their sizes are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Leaf
+     - Size
+     - Row of its own configuration
+   * - gain_cell
+     - 113.0 x 59.3 um
+     - Gm at 10.6 GHz at least 60.9 mS
+   * - bias_mirror
+     - 153.5 x 99.3 um
+     - DAC unit current 1.98 to 2.30 uA
+
+.. image:: gain_cell_layout.png
+   :width: 70%
+
+.. image:: bias_mirror_layout.png
+   :width: 70%
+
+10. Trim logic
+==============
+
+``trim_sar`` is the only logic of the IP. It holds the code register, the
+search state and two-flop synchronisers on test_en, start and cmp, 24
+registers in all, clocked by the tester. The search timing is given in
+section 3.2. The block is timed against the tester clock of 10 MHz. The
+tester must change its inputs 5 to 30 ns after a rising edge of clk and
+strobe code, done and range_err at least 30 ns ahead of the next edge. cmp
+has no phase to clk, so only its wire is bounded (10 ns).
+
+The logic is checked by a self-checking testbench in Icarus around a model
+of the replica current against the code (every code as a target, both end
+codes, mismatch offsets from a fixed seed, abort by test_en, host restore
+with and without clk, start held through reset) and by a reset bench that
+counts unknown outputs at every clock for 200 clocks after rst_n rises. It
+is taken through the kit's stock OpenROAD flow by ``flow/flow.sh``, with
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 %
+derate. The figures are given in the following table (run A).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 14 30
+
+   * - Figure
+     - Limit
+     - Value
+   * - Failed checks of the testbench (86 cases)
+     - 0
+     - 0
+   * - Unknown output bits after reset (5 sequences)
+     - 0
+     - 0
+   * - Routing and DRC violations of the routed block
+     - 0
+     - 0
+   * - Worst setup or hold slack at slow
+     - >= 0 ns
+     - 0.379 ns
+   * - Worst setup or hold slack at fast
+     - >= 0 ns
+     - 0.129 ns
+   * - Die and core
+     - printed
+     - 150 x 150 um, 100 x 100 um core
+
+The slacks come from OpenSTA on the routed block, one corner a session with
+that corner's Liberty alone and parasitics extracted by OpenRCX from the
+routing. The platform gives one typical RC corner, which is scaled by
++11 % at slow and -11 % at fast. Both worst slacks are hold slacks, and the
+worst setup slack is 9.7 ns.
+
+11. Open items
+==============
+
+The items that stay open are given in the following table, each with its
+best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Best figure and reason
+   * - Trim with mismatch at slow and slow_hot
+     - ``make trim-mismatch``: 11 of 40 searches end outside 5 %, worst
+       20.9 % at slow_hot. The corner spread and about 3.5 % of random
+       spread in the shared bias chain do not fit the 4-bit window. A mirror
+       whose ratio does not move with the MOS corner is needed. Three
+       attempts are recorded in the design notes (2.6 and 2.7).
+   * - Noise figure (stretch)
+     - 5.99 dB at fast against 5.5 dB, and 5.80 dB at slow_hot. It gates
+       nothing.
+   * - Booster gain
+     - 0.12 to 0.17 dB at 10.6 GHz against the 1.5 dB of the plan. The
+       design notes (1.10) give the reason at 1.08 V.
+   * - Variable-gain mode
+     - not part of this design.

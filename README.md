@@ -33,18 +33,25 @@ with RL1 and CN1, Lm outside the core, and the M2 gate.
 
 ## 2. Results
 
+The datasheet, `doc/datasheet.rst`, describes the IP for its users: ports,
+operation, the tester procedure, the results at five corners, the
+behavioural model and its Touchstone files, the drift of a part trimmed
+once and the open items. This section gives the sign-off figures.
+
 The gain cell and the bias mirror are drawn (`layout/`), and every bench of
 the whole circuit simulates them from their extraction, with the parallel
 fingers of each transistor merged (`make extract`). The other blocks are
 simulated from their schematics. So the S21 rows, the trim rows and every
-other row below come from the extracted gain cells and mirror in the whole
-circuit, with the rest on the schematic. The table was printed by `signoff
-run signoff/phoda.toml` on 2026-12-21 in the work tree of the commit that
-added this table, with the detector calibration of section 2.3. The verdict
-was SIGNOFF OPEN, with every failure on the list of open items, and the
-whole run took 4 min 24 s of wall time on 8 cores. Each S21 row uses the code
-found by the trim search at its own corner (7 at tt, 12 at slow, 14 at
-slow_hot, 3 at fast, 1 at fast_cold).
+other transistor row below come from the extracted gain cells and mirror in
+the whole circuit, with the rest on the schematic. signoff labels these rows
+"on the schematic" because the configuration is of kind models, which
+includes the extracted leaves as netlists. The model rows come from the
+behavioural gain cell fitted in the same run. The table was printed by
+`signoff run signoff/phoda.toml` on 2026-12-22 in the work tree of commit
+2832851, with the detector calibration of section 2.3. The verdict was
+SIGNOFF PASS, and the run took 7 min 23 s of wall time on 8 cores. Each S21
+row uses the code found by the trim search at its own corner (7 at tt, 12
+at slow, 14 at slow_hot, 4 at fast, 1 at fast_cold).
 
 ### 2.1 Specification rows
 
@@ -70,12 +77,17 @@ following table.
 | Booster loop phase margin, codes 0 and 15 (deg) | >= 45 | 180 | 180 | 180 | 180 | 180 | met |
 | Reference after 10 ns and 100 us ramps (uA) | >= 25 | 49.9 | 53.1 | 47.7 | 45.9 | 52.7 | met |
 | Reference ripple over the last 1 us (%) | <= 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| Model S21 at 6 GHz against transistors (dB) | <= 1 | | | | | | not built, open |
+| Model S21 at 6 GHz against transistors (dB) | <= 1 | 0.04 | 0.05 | 0.07 | 0.04 | 0.02 | met |
 | Noise figure, .noise estimate (dB, stretch) | <= 5.5 | 5.47 | 5.13 | 5.80 | 5.99 | 5.44 | missed at slow_hot and fast, stretch |
-| IIP3 at 6 GHz from the model (dBm, stretch) | >= -12 | | | | | | not built |
-| Failed checks, SAR bench | 0 | 0 | | | | | met |
-| Unknown outputs after reset | 0 | 0 | | | | | met |
-| Routing violations, slack (flow) | 0, >= 0 ns | | | | | | not built, open |
+| IIP3 at 6 GHz from the model (dBm, stretch) | >= -12 | 1.66 | -0.50 | 1.48 | 2.39 | 1.24 | met, stretch |
+| Failed checks, SAR bench (86 cases) | 0 | 0 | | | | | met |
+| Unknown outputs after reset (5 sequences) | 0 | 0 | | | | | met |
+| Routing and DRC violations (flow) | 0 | 0 | | | | | met |
+| Worst slack at slow / fast, 5 % derate (ns) | >= 0 | 0.379 / 0.129 | | | | | met |
+
+The project adds one row of its own, on the model amplifier's average S21
+(at least 10 dB): 13.98, 14.67, 11.65, 12.73 and 15.24 dB at the five
+corners. A gain cell slip carried by the fit into the model fails it.
 
 The detector read error at tt is zero by construction, because the
 calibration constant comes from that run. The smallest detector rise is
@@ -84,19 +96,22 @@ each of the four reads then moves the read gain by at most about 0.25 dB.
 
 The phase margin reads 180 deg because the booster loop gain stays below
 unity at every frequency, so the row says nothing about damping. The
-booster adds 0.11 to 0.17 dB at 10.6 GHz against its input AC-grounded
+booster adds 0.12 to 0.17 dB at 10.6 GHz against its input AC-grounded
 (`sparam` prints booster_gain_10g6_db), and design notes 1.10 give the
-reason at 1.08 V. M2 keeps 110 mV above VDSsat at slow and 132 mV at
+reason at 1.08 V. M2 keeps 113 mV above VDSsat at slow and 131 mV at
 slow_hot (m2_headroom_mv).
 
+The model's IIP3 is taken from the cells' DC transfer, and at tt it reads
+2.7 dB above a two-tone run on the transistors (section 2.3).
+
 On the schematic alone (`signoff sim signoff/phoda.toml sparam --schematic`,
-five corners) the average S21 is 12.54, 13.23, 10.20, 11.28 and 13.77 dB and
-the flatness 0.87, 1.50, 1.77, 0.19 and 0.23 dB at tt, slow, slow_hot, fast
-and fast_cold. The schematic carries the kit's estimate of layout
-parasitics (pre_layout=1), which adds more gate capacitance than the drawn
-cell has, so it misses the redesign's own schematic targets (10.5 dB and
-1.2 dB) at slow_hot and slow. The rows judge the extracted cells (design
-notes 5.2).
+five corners, 2026-12-21) the average S21 is 12.54, 13.23, 10.20, 11.28 and
+13.77 dB and the flatness 0.87, 1.50, 1.77, 0.19 and 0.23 dB at tt, slow,
+slow_hot, fast and fast_cold. The schematic carries the kit's estimate of
+layout parasitics (pre_layout=1), which adds more gate capacitance than the
+drawn cell has, so it misses the redesign's own schematic targets (10.5 dB
+and 1.2 dB) at slow_hot and slow. The rows judge the extracted cells
+(design notes 5.2).
 
 ### 2.2 Drawn leaves
 
@@ -121,7 +136,9 @@ The planted layout fault (M2 drawn with one finger fewer) is caught by LVS.
 ### 2.3 Runs outside CI
 
 These runs are recorded here and in the design notes. All use the extracted
-gain cells and mirror.
+gain cells and mirror. The calibration, boundary, crossing, mismatch and
+drift runs were made on 2026-12-21 on the present circuit, and the
+linearity, Touchstone and plot runs on 2026-12-22.
 
 | Run | Result |
 |---|---|
@@ -131,6 +148,9 @@ gain cells and mirror.
 | `make crossings`, slow MOS, fast passives | flatness 1.27 dB, trim 3.26 %, every row met |
 | `make crossings`, fast MOS, slow passives | reference 34.4 uA, untrimmed 13.47 %, every row met |
 | `make trim-mismatch`, slow and slow_hot, 20 samples each | 11 of 40 samples end outside 5 %, up to 20.9 % at slow_hot (open) |
+| `make linearity`, tt | transistors: IIP3 -1.04 dBm, input P1dB -9.72 dBm; model: IIP3 1.66 dBm, P1dB -7.13 dBm |
+| `make touchstone`, five corners | `build/touchstone/phoda_<corner>.s2p` |
+| `make plots`, five corners | `doc/sparam_corners.png`, `doc/trim_corners.png` |
 
 The drift of a part trimmed once at typical (`make drift`, code 7 held) is
 given in the following table.
@@ -143,14 +163,13 @@ given in the following table.
 
 ### 2.4 CPU time
 
-Every bench prints the ngspice CPU time of its run as cpu_s, which gates
-nothing. At each corner of the run above, `testmode` took 110 to 120 s,
-`sparam` 22 to 30 s, `trim` 21 to 29 s, `rgc_loop` 9 to 11 s and `startup`
-2 s. A clean-clone run of `.ci/run` (commit ff2aaae, empty HOME, CI=true)
-on this machine with 8 cores took 6 min 2 s of wall time, including the
-package step, the build, the layout, the 185 unit tests and the three
-sign-off runs, and printed the same figures as the table above. Its
-longest bench run was `testmode` at tt, with 145 s of ngspice CPU.
+Every bench prints the CPU time of its simulators as cpu_s, which gates
+nothing. At each corner of the run above, `testmode` took 130 to 137 s,
+`model` 28 to 36 s, `sparam` 24 to 34 s, `trim` 21 to 29 s, `rgc_loop` 9
+to 11 s and `startup` 2 s. The `flow` bench, run once, took 149 s of CPU.
+The last clean-clone run of `.ci/run` (commit ff2aaae, empty HOME, CI=true,
+8 cores) took 6 min 2 s of wall time, before the model, the flow and their
+faults were added.
 
 ## 3. Use
 
@@ -167,11 +186,15 @@ The project needs the `signoff` command, which is installed on the build
 machine and is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list of open items, `signoff/pending`, which gives the reason and the
-best figure of each. `make crossings`, `make boundary`, `make drift` and
-`make trim-mismatch` run the recorded runs outside CI (section 2.3), and
-`make calibrate` renews the detector calibration at typical. `make layout`
-draws the gain cell and the bias mirror into `build/layout/`, and `make
-extract` writes their merged extraction into `build/extracted/`.
+best figure of each. `make crossings`, `make boundary`, `make drift`,
+`make trim-mismatch` and `make linearity` run the recorded runs outside CI
+(section 2.3), and `make calibrate` renews the detector calibration at
+typical. `make touchstone` writes a Touchstone file for each corner, and
+`make plots` draws the datasheet's plots. `make layout` draws the gain cell
+and the bias mirror into `build/layout/`, `make extract` writes their
+merged extraction into `build/extracted/`, `make model` compiles the
+behavioural gain cell with OpenVAF, and `make flow` takes the trim logic
+through the stock OpenROAD flow into `build/flow/`.
 
 After power-up the host holds rst_n low until vdd is in range, then restores
 the stored trim by driving trim_in and holding trim_load high for at least
@@ -184,11 +207,13 @@ rises before start, so that the half-step source settles.
 | Folder | Content |
 |---|---|
 | `xschem/` | leaf cells: gain_cell, bias_ref, bias_mirror, env_det, comparator, amux |
-| `spice/` | da_core, phoda, the Q = 10 inductor models, the trim logic in ngspice (d_cosim) |
+| `spice/` | da_core, the lines (da_lines), phoda, the model amplifier, the Q = 10 inductor models, the trim logic in ngspice (d_cosim) |
+| `model/` | the behavioural gain cell in Verilog-A for OpenVAF |
 | `layout/` | Magic Tcl scripts of the drawn leaves, the EXTBlock step and the finger merge |
 | `rtl/` | trim_sar (SystemVerilog) and its co-simulation wrapper |
+| `flow/` | the script, configuration, SDC and hooks that take trim_sar through the stock OpenROAD flow |
 | `benches/` | ngspice decks and command benches, the tester environment, detector calibration |
-| `phoda/` | measurement code (numpy, scikit-rf): S-parameters, noise, loop gain, tones, RF-mode check |
+| `phoda/` | measurement code (numpy, scikit-rf): S-parameters, noise, loop gain, tones, RF-mode check, model fit, linearity, flow reports, Touchstone files |
 | `signoff/` | configurations (the whole circuit and each drawn leaf), the locked limits, open items |
-| `tests/` | unit tests, logic cases, planted faults |
-| `doc/` | design review, design notes, layout figures and their script |
+| `tests/` | unit tests, logic benches, planted faults |
+| `doc/` | datasheet, design review, design notes, plots (matplotlib) and layout figures with their scripts |
