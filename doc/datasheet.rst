@@ -246,9 +246,10 @@ signoff/phoda.toml`` in the work tree of commit 2832851 on 2026-12-22
 bias mirror from their drawn layouts, extracted by Magic with the parallel
 fingers merged, and the other blocks from their schematics. The model
 figures come from the behavioural model fitted in the same run (section 6).
-The plots come from ``make plots`` (run B), which runs ``sparam`` and
-``trim`` again at the five corners on the same circuit, and each plot names
-its run folder and commit.
+The plots come from ``make plots`` at commit a63a6bf on 2026-12-22 (run
+B), which runs ``sparam`` and ``trim`` again at the five corners on the
+same circuit and gives the same figures. Each plot names its run folder and
+commit.
 Each S21 figure uses the code that the search found at its corner (7 at tt,
 12 at slow, 14 at slow_hot, 4 at fast, 1 at fast_cold).
 
