@@ -585,9 +585,11 @@ with the drive vsat tanh(u / vsat), vsat = sqrt(-1 / (3 a3)), in place of
 the gate offset u = v(g) - vgs0. wr is the pole of the regulated node, wi
 and qi the interstage pair, all in rad/s. The ``model`` bench fits the card
 at each corner from block runs of one extracted cell at the found code
-(Y-parameters from 0.1 to 20 GHz and DC sweeps of M1 and M2) and writes it
-as gain_cell_fit.mod in its run folder. Three model cells in the amplifier's
-own lines give the model amplifier.
+(Y-parameters fitted from 1 to 14 GHz, and DC sweeps of M1 and M2) and
+writes it as gain_cell_fit.mod in its run folder. Three model cells in the
+amplifier's own lines (``spice/phoda_model.sp``) give the model amplifier.
+``make model`` compiles the model into ``build/model/gain_cell.osdi``, which
+ngspice loads with pre_osdi.
 
 6.2 Agreement with the transistors
 ----------------------------------

@@ -167,9 +167,12 @@ Every bench prints the CPU time of its simulators as cpu_s, which gates
 nothing. At each corner of the run above, `testmode` took 130 to 137 s,
 `model` 28 to 36 s, `sparam` 24 to 34 s, `trim` 21 to 29 s, `rgc_loop` 9
 to 11 s and `startup` 2 s. The `flow` bench, run once, took 149 s of CPU.
-The last clean-clone run of `.ci/run` (commit ff2aaae, empty HOME, CI=true,
-8 cores) took 6 min 2 s of wall time, before the model, the flow and their
-faults were added.
+A clean-clone run of `.ci/run` (commit 7e8e311, empty HOME, CI=true) on
+this machine with 8 cores took 7 min 17 s of wall time, including the
+package step, the build, the layout, the 358 unit tests and the three
+sign-off runs, which all ended SIGNOFF PASS and printed the same figures as
+the table above. Its longest bench run was `flow`, with 145 s of CPU, and
+its longest ngspice run `testmode` at fast_cold, with 132 s.
 
 ## 3. Use
 
