@@ -15,9 +15,8 @@ set_timing_derate -late  1.05
 # ----------------------------------------------------------------------------
 # Parasitics
 # ----------------------------------------------------------------------------
-# The platform's extraction rules hold a single, typical corner. Wire R and C
-# are scaled to the corner (11% up at slow, down at fast), as the sign-off
-# timer does for this kit.
+# The platform's extraction rules hold a single, typical corner, so wire R
+# and C are scaled by 11%, up at slow and down at fast.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
 adjust_rc -res_factor $::env(RC_SCALE) -cc_factor $::env(RC_SCALE) -gndc_factor $::env(RC_SCALE)
