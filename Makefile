@@ -92,9 +92,9 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar_cosim.sv $(SAR_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -s trim_sar_cosim -o $@ $^
 
-build/rtl/tb_trim_sar_%.vvp: tests/sar/tb_trim_sar_%.sv $(SAR_MODEL) $(SAR_RTL)
+build/rtl/tb_trim_sar_%.vvp: tests/sar/tb_trim_sar_%.sv $(SAR_MODEL) $(SAR_RTL) tests/sar/case_book.svh
 	@mkdir -p build/rtl
-	$(IVERILOG) -s tb_trim_sar_$* -o $@ $^
+	$(IVERILOG) -I tests/sar -s tb_trim_sar_$* -o $@ $(filter %.sv,$^)
 
 # Trim logic through the stock flow to a routed GDS, by hand. CI runs it
 # through the flow bench only.

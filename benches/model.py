@@ -14,10 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from phoda import benchkit, cellfit, linearity, rf  # noqa: E402
-from phoda.rfdevices import NetlistError, check_gain_cell  # noqa: E402
 from phoda.spicedata import read_wrdata             # noqa: E402
 from phoda.tone import tone_amplitude               # noqa: E402
-from sparam import PORTS, TWO_PORT, control, measured_net  # noqa: E402
+from sparam import PORTS, TWO_PORT, control, measured_net, print_gain_cell_check  # noqa: E402
 
 # Two tones about 6 GHz, on a 50 MHz grid that a 20 ns window holds whole
 TONE_LOW_HZ   = 5.95e9
@@ -250,12 +249,7 @@ def compression(env, amplifier, levels=SWEEP_DBM):
 
 def main():
     env = benchkit.environment()
-    try:
-        rf_devices, extracted = check_gain_cell(env["netlist"].read_text())
-    except NetlistError as error:
-        raise benchkit.BenchError(f"gain_cell: {error}") from error
-    print(f"rf_devices = {rf_devices}")
-    print(f"gain_cell_extracted = {int(extracted)}")
+    print_gain_cell_check(env["netlist"].read_text())
 
     code, range_err, _ = benchkit.search(env)
     print(f"code = {code}")

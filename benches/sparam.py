@@ -72,6 +72,16 @@ def measured_net(folder, stem):
                               reverse["v(rf_in)"], reverse["v(rf_out)"])
 
 
+def print_gain_cell_check(cells):
+    """Print the RF devices and the view of gain_cell. Raises when a device lacks its RF settings."""
+    try:
+        rf_devices, extracted = check_gain_cell(cells)
+    except NetlistError as error:
+        raise benchkit.BenchError(f"gain_cell: {error}") from error
+    print(f"rf_devices = {rf_devices}")
+    print(f"gain_cell_extracted = {int(extracted)}")
+
+
 def headroom_lines():
     lines = []
     for cell in CELLS:
@@ -84,12 +94,7 @@ def headroom_lines():
 def main():
     env = benchkit.environment()
     cells = env["netlist"].read_text()
-    try:
-        rf_devices, extracted = check_gain_cell(cells)
-    except NetlistError as error:
-        raise benchkit.BenchError(f"gain_cell: {error}") from error
-    print(f"rf_devices = {rf_devices}")
-    print(f"gain_cell_extracted = {int(extracted)}")
+    print_gain_cell_check(cells)
 
     code, range_err, _ = benchkit.search(env)
     print(f"code = {code}")

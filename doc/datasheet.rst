@@ -689,7 +689,7 @@ At the reset code 0111 the cell current is +0.09, -11.87, -15.25, +8.86 and
 +17.98 % off target at tt, slow, slow_hot, fast and fast_cold (``trim``,
 run A). Codes 1 to 14 correct -18.5 % to +24.5 % with rounding. The
 recorded runs at the crossings of the ranges (``make crossings``,
-2026-12-21) are given in the following table.
+2026-12-21, extracted core) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -800,16 +800,16 @@ best figure.
    * - Item
      - Best figure and reason
    * - Trim with mismatch at slow and slow_hot
-     - ``make trim-mismatch``: 11 of 40 searches end outside 5 %, worst
-       20.9 % at slow_hot. The corner spread and about 3.5 % of random
+     - ``make trim-mismatch`` (2026-12-21, extracted core): 11 of 40
+       searches end outside 5 %, worst 20.9 % at slow_hot. The corner spread and about 3.5 % of random
        spread in the shared bias chain do not fit the 4-bit window. A mirror
        whose ratio does not move with the MOS corner is needed. Three
        attempts are recorded in the design notes (2.6 and 2.7).
    * - Noise figure (stretch)
-     - 5.99 dB at fast against 5.5 dB, and 5.80 dB at slow_hot. It gates
-       nothing.
+     - 5.99 dB at fast against 5.5 dB, and 5.80 dB at slow_hot (run A,
+       extracted core, estimate from .noise). It gates nothing.
    * - Booster gain
-     - 0.12 to 0.17 dB at 10.6 GHz against the 1.5 dB of the plan. The
-       design notes (1.10) give the reason at 1.08 V.
+     - 0.12 to 0.17 dB at 10.6 GHz against the 1.5 dB of the plan (run A,
+       extracted core). The design notes (1.10) give the reason at 1.08 V.
    * - Variable-gain mode
      - not part of this design.

@@ -667,6 +667,17 @@ kit's KLayout DRC deck (main and full rule sets and antenna rules, density
 aside) on the final GDS. No LVS of the routed block is run, because the
 flow's ``make lvs`` fails as installed.
 
+4.11 Stale loads in the mirror's own bench
+------------------------------------------
+
+``dac_unit.sp``, the bench of the drawn mirror's own configuration, still
+loaded vb1, vb2 and vb4 with the first build's M1, M2 and M4 (70/0.13 um in
+35 fingers, 80/0.2 um and 24/0.13 um) after the cell was redesigned. The
+gates draw no DC current, so the DAC unit current it reads did not move
+(2.142 uA at tt before and after), but the loads did not match the cell.
+They are now the present devices. The slip was seen in a reading of the
+change, and ``signoff run signoff/bias_mirror.toml`` was run again after it.
+
 5. Drawn leaves
 ===============
 

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -15,9 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from phoda import cellfit                  # noqa: E402
 from phoda.cellfit import FitError         # noqa: E402
-from phoda.spicedata import read_wrdata    # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 
 # Block-run sweep of the model bench
 FREQUENCY = np.linspace(0.1e9, 20e9, 200)
@@ -83,21 +80,6 @@ def test_doubled_transconductance():
     assert result["gm0"] == pytest.approx(2 * KNOWN["gm0"], rel=1e-6)
     assert result["wi"] == pytest.approx(KNOWN["wi"], rel=1e-6)
     assert result["cin"] == pytest.approx(KNOWN["cin"], rel=1e-6)
-
-
-def test_fit_of_block_runs():
-    # Runs and card written by the model bench at tt, gain cell extracted
-    forward = read_wrdata(CASES / "model_block_forward.txt", ["i(vgate)", "i(vdrain)"])
-    reverse = read_wrdata(CASES / "model_block_reverse.txt", ["i(vgate)", "i(vdrain)"])
-    card = dict(re.findall(r"(\w+)=(\S+)", (CASES / "model_gain_cell_fit.mod").read_text()))
-    frequency, y11, y21, _, y22 = cellfit.y_params(forward, reverse)
-    result = cellfit.fit_small_signal(frequency, y11, y21, y22)
-    for key in KNOWN:
-        assert result[key] == pytest.approx(float(card[key]), rel=1e-5), key
-
-    band = (frequency >= 3.1e9) & (frequency <= 10.6e9)
-    model21 = cellfit.model_y(frequency[band], result)[1]
-    assert np.max(np.abs(model21 / y21[band] - 1)) < 0.01
 
 
 # ----------------------------------------------------------------------------

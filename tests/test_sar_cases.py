@@ -68,7 +68,7 @@ def tool(name):
 
 def run_bench(folder, top):
     image = folder / f"{top}.vvp"
-    built = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-o", str(image),
+    built = subprocess.run([tool("iverilog"), "-g2012", "-I", str(SAR), "-s", top, "-o", str(image),
                             str(SAR / f"{top}.sv"), *map(str, SOURCES)],
                            capture_output=True, text=True, timeout=120)
     if built.returncode != 0:

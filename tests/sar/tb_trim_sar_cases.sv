@@ -85,28 +85,7 @@ module tb_trim_sar_cases;
     // Case bookkeeping
     // ------------------------------------------------------------------------
 
-    int    passed = 0;
-    int    failed = 0;
-    string problem;
-
-    task automatic fault(input string why);
-        if (problem == "")
-            problem = why;
-    endtask
-
-    task automatic begin_case();
-        problem = "";
-    endtask
-
-    task automatic end_case(input string name);
-        if (problem == "") begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, problem);
-        end
-    endtask
+    `include "case_book.svh"
 
     function automatic string bits(input logic [3:0] value);
         return $sformatf("%b", value);

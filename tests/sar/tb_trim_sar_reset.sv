@@ -98,29 +98,9 @@ module tb_trim_sar_reset;
     // Case bookkeeping
     // ------------------------------------------------------------------------
 
-    int    passed  = 0;
-    int    failed  = 0;
     int    unknown = 0;
-    string problem;
 
-    task automatic fault(input string why);
-        if (problem == "")
-            problem = why;
-    endtask
-
-    task automatic begin_case();
-        problem = "";
-    endtask
-
-    task automatic end_case(input string name);
-        if (problem == "") begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, problem);
-        end
-    endtask
+    `include "case_book.svh"
 
     function automatic string levels(input logic [5:0] value);
         return $sformatf("code %b done %b range_err %b", value[5:2], value[1], value[0]);
