@@ -167,12 +167,12 @@ Every bench prints the CPU time of its simulators as cpu_s, which gates
 nothing. At each corner of the run above, `testmode` took 130 to 137 s,
 `model` 28 to 36 s, `sparam` 24 to 34 s, `trim` 21 to 29 s, `rgc_loop` 9
 to 11 s and `startup` 2 s. The `flow` bench, run once, took 149 s of CPU.
-A clean-clone run of `.ci/run` (commit 7e8e311, empty HOME, CI=true) on
-this machine with 8 cores took 7 min 17 s of wall time, including the
-package step, the build, the layout, the 358 unit tests and the three
+A clean-clone run of `.ci/run` (commit 4ab53a4, empty HOME, CI=true) on
+this machine with 8 cores took 6 min 56 s of wall time, including the
+package step, the build, the layout, the 357 unit tests and the three
 sign-off runs, which all ended SIGNOFF PASS and printed the same figures as
-the table above. Its longest bench run was `flow`, with 145 s of CPU, and
-its longest ngspice run `testmode` at fast_cold, with 132 s.
+the table above. Its longest bench run was `testmode` at fast_cold, with
+136 s of ngspice CPU, and the `flow` bench took 134 s of CPU.
 
 ## 3. Use
 
