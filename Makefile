@@ -92,7 +92,7 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar_cosim.sv $(SAR_RTL)
 	@mkdir -p build/rtl
 	$(IVERILOG) -s trim_sar_cosim -o $@ $^
 
-build/rtl/tb_trim_sar_%.vvp: tests/sar/tb_trim_sar_%.sv $(SAR_MODEL) $(SAR_RTL) tests/sar/case_book.svh
+build/rtl/tb_trim_sar_%.vvp: tests/sar/tb_trim_sar_%.sv $(SAR_MODEL) $(SAR_RTL) tests/sar/case_book.svh tests/sar/dac_units.svh
 	@mkdir -p build/rtl
 	$(IVERILOG) -I tests/sar -s tb_trim_sar_$* -o $@ $(filter %.sv,$^)
 
@@ -116,16 +116,13 @@ CROSSING_BENCH  := startup bias_dc cmp_dc det_law amux_dc cell_gm trim sparam
 crossings: build
 	-signoff sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) --samples 0 -j 4
 
-# Tester reference just below and just above the boundary of codes 7 and 8
+# Tester reference swept across the boundaries of codes 9 to 12 at slow, at
+# -40 C, where the iref node settles slowest. The static boundaries lie at
+# 4.840, 5.002 and 5.164 mA (DC operating points of the replica).
+BOUNDARY_REFS := 4.84,4.90,4.92,4.945,4.96,4.975,5.00,5.03,5.07,5.10,5.12,5.14,5.17,5.19
+
 boundary: build
-	-signoff sim signoff/phoda.toml trim --corner tt --samples 0 --at iref_ma=5.045,5.05
-
-# Trim search with the 20 mismatch samples at the two slow corners, where
-# the untrimmed current sits lowest in the window
-.PHONY: trim-mismatch
-
-trim-mismatch: build
-	-signoff sim signoff/phoda.toml trim --corner slow,slow_hot --samples 20 -j 4 --out build/signoff/trim_mismatch
+	-signoff sim signoff/phoda.toml trim --corner slow --samples 0 -j 4 --at iref_ma=$(BOUNDARY_REFS) --out build/signoff/boundary
 
 # A part trimmed once: the code found by the search at tt is held at every
 # corner. The search's row may miss, so only the code is checked.
@@ -215,6 +212,9 @@ gain-cell-figure: build/layout/gain_cell.gds
 # M2 and M3, whose matching to the replica sets the trimmed current, are
 # merged into four devices each, so that their mismatch draws average.
 MERGE_gain_cell := --groups ng2=4 --groups ng3s=4
+
+# The gate-bias diodes keep their fingers apart for the same reason.
+MERGE_bias_mirror := --groups vb1=2 --groups vb2=4
 
 build: extract
 extract: $(LAYOUTS:%=build/extracted/%_merged.spice)

@@ -31,11 +31,14 @@ Rten     tens  ten   50
 Xref     vddr vss iref_out bias_ref
 Viref    iref_out ibias 0
 Xmir     vddm vss ibias code0 code1 code2 code3 ten vb1 vb2 vb4 vb2r vb4r
-+        ihalf vcm nb_det nb_cmp bias_mirror
++        ihalf vcm nb_det nb_cmp hsink bias_mirror
 
-* Half-step output held at 0.9 V, then 0.8 V, vdd - 0.14 V and vdd - 0.09 V
+* Half-step output held at 0.9 V, then 0.8 V, vdd - 0.14 V, vdd - 0.09 V and
+* vdd - 0.14 V again. The source is reversed to sink from 9 to 10 us.
 Vhalf    ihalf 0     pwl(0 0.9  3u 0.9  3.001u 0.8  4u 0.8  4.001u {vdd-0.14}
-+                        5u {vdd-0.14}  5.001u {vdd-0.09})
++                        5u {vdd-0.14}  5.001u {vdd-0.09}  6u {vdd-0.09}  6.001u {vdd-0.14})
+Vhs      hss   0     pwl(0 0  9u 0  9.001u {vdd}  10u {vdd}  10.001u 0)
+Rhs      hss   hsink 50
 
 * ----------------------------------------------------------------------------
 * Copies of the cell devices
@@ -51,7 +54,7 @@ Vd2      d2    0     0.45
 Vd4      d4    0     1.0
 
 * DAC probe, a copy of the DAC diode with its drain held at the diode's level
-XPdac    pdac  xmir.dac vddm vddm sg13_lv_pmos w=64u l=1u ng=16
+XPdac    pdac  xmir.dac vddm vddm sg13_lv_pmos w=52u l=1u ng=13
 Edac     pdacs 0     xmir.dac 0 1
 Vdac     pdac  pdacs 0
 
@@ -89,6 +92,7 @@ meas tran idac0   avg i(vdac)    from=7.5u to=8u
 meas tran im2_0   avg i(vd2)     from=7.5u to=8u
 meas tran idac15  avg i(vdac)    from=9.5u to=10u
 meas tran im2_15  avg i(vd2)     from=9.5u to=10u
+meas tran ih_snk  avg i(vhalf)   from=9.5u to=10u
 
 * code 0111, normal mode
 meas tran iref_n  avg i(viddref) from=11.5u to=12u
@@ -116,6 +120,7 @@ let ihalf_0v8_ua     = ih08 * 1e6
 let ihalf_vcm_ua     = ih_cm * 1e6
 let ihalf_top_ua     = ih_top * 1e6
 let ihalf_off_ua     = ih_off * 1e6
+let ihalf_sink_ua    = -ih_snk * 1e6
 let ihalf_spread_pct = (ihalf_0v8_ua - ihalf_vcm_ua) / ihalf_0v9_ua * 100
 let vcm_v            = vcm7
 let vcm_error_mv     = (vcm7 - (vsup7 - 0.14)) * 1e3
@@ -148,6 +153,7 @@ echo "ihalf_vcm_ua = $&ihalf_vcm_ua"
 echo "ihalf_top_ua = $&ihalf_top_ua"
 echo "ihalf_spread_pct = $&ihalf_spread_pct"
 echo "ihalf_off_ua = $&ihalf_off_ua"
+echo "ihalf_sink_ua = $&ihalf_sink_ua"
 echo "vcm_v = $&vcm_v"
 echo "vcm_error_mv = $&vcm_error_mv"
 echo "vb2r_on_v = $&vb2r_on_v"

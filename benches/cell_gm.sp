@@ -23,7 +23,7 @@ xrvb1   vb1 g1 0 rppd w=0.5u l=9.6u m=1 b=0
 
 xcore   vdd 0 g1 g2 g3 d1 d2 d3 n1a n1b n2a n2b n3a n3b
 +       xa1 xb1 xa2 xb2 xa3 xb3 xa4 xb4
-+       iref code0 code1 code2 code3 ten vb1 vb2 vcm nb_det nb_cmp da_core
++       iref code0 code1 code2 code3 ten vb1 vb2 vcm nb_det nb_cmp 0 da_core
 xlm1    n1a n1b ind_q10 l=1.15n
 xln1    xa1 xb1 ind_q10 l=0.21n
 

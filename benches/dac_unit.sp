@@ -26,7 +26,7 @@ Rten     vss   ten   50
 * Mirror and its loads
 * ----------------------------------------------------------------------------
 Xmir     vdd vss ibias code0 code1 code2 code3 ten vb1 vb2 vb4 vb2r vb4r
-+        ihalf vcm nb_det nb_cmp bias_mirror
++        ihalf vcm nb_det nb_cmp vss bias_mirror
 Vhalf    ihalf vss 0.9
 
 * Gate resistors and devices of one cell, the replica on vb2r and vb4r
@@ -45,7 +45,7 @@ Vd2      d2    0     0.45
 Vd4      d4    0     1.0
 
 * DAC probe, a copy of the DAC diode with its drain held at the diode's level
-XPdac    pdac  xmir.dac vdd vdd sg13_lv_pmos w=64u l=1u ng=16
+XPdac    pdac  xmir.dac vdd vdd sg13_lv_pmos w=52u l=1u ng=13
 Edac     pdacs 0     xmir.dac 0 1
 Vdac     pdac  pdacs 0
 
@@ -61,7 +61,7 @@ meas tran idac15 avg i(vdac) from=6.5u to=7u
 meas tran vdac7  avg v(xmir.dac) from=2.5u to=3u
 
 * Unit current at the reset code, and the step from code 0000 to 1111
-let dac_unit_ua    = idac7 / 33 * 1e6
+let dac_unit_ua    = idac7 / 25 * 1e6
 let dac_step_ua    = (idac15 - idac0) / 15 * 1e6
 let idac_code0_ua  = idac0 * 1e6
 let idac_code15_ua = idac15 * 1e6

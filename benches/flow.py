@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from phoda.benchkit import children_cpu  # noqa: E402
-from phoda.flowreports import FlowReportError, kit_drc_errors, route_violations, worst_slack  # noqa: E402
+from phoda.flowreports import FlowReportError, kit_drc_errors, route_violations, setup_warnings, worst_slack  # noqa: E402
 
 FLOW_TIMEOUT_S = 1200
 
@@ -38,13 +38,20 @@ def main():
         drc = kit_drc_errors(work / "drc")
         slow = worst_slack(work / "sta_slow.rpt")
         fast = worst_slack(work / "sta_fast.rpt")
+        checks = [setup_warnings(work / f"check_setup_{corner}.rpt") for corner in ("slow", "fast")]
     except FlowReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    # Both sessions read the same SDC, so a finding is counted once
+    unconstrained = max(endpoints for endpoints, _ in checks)
+    warnings = max(others for _, others in checks)
+
     print(f"router_violations = {router}")
     print(f"drc_errors = {drc}")
-    print(f"violations = {router + drc}")
+    print(f"unconstrained_endpoints = {unconstrained}")
+    print(f"check_setup_warnings = {warnings}")
+    print(f"violations = {router + drc + unconstrained + warnings}")
     print(f"slack_slow_ns = {slow:.4f}")
     print(f"slack_fast_ns = {fast:.4f}")
     return 0

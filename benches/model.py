@@ -47,7 +47,7 @@ vcell   vddc 0 {{vdd}}
 vten    ten  0 0
 xref    vdd 0 ibias bias_ref
 xmir    vdd 0 ibias code0 code1 code2 code3 ten vb1 vb2 vb4 vb2r vb4r
-+       ihalf vcm nb_det nb_cmp bias_mirror
++       ihalf vcm nb_det nb_cmp 0 bias_mirror
 rihalf  ihalf 0 1meg
 cvb1    vb1 0 1
 vgate   g vb1 dc 0 ac {{ag}}

@@ -7,11 +7,11 @@
 vrf     rfsrc 0 {rf_dc}
 
 .control
-tran 0.5n 5u 0 2n
+tran 0.5n 5.3u 0 2n
 let p_ip = -v(vdd)*i(vsup)
-meas tran p_avg avg p_ip from=4.6u to=5u
-meas tran done_v find v(done) at=4.1u
-meas tran ten_v find v(test_en) at=4.6u
+meas tran p_avg avg p_ip from=4.9u to=5.3u
+meas tran done_v find v(done) at=4.5u
+meas tran ten_v find v(test_en) at=4.9u
 let p_mw = p_avg*1000
 let search_done = done_v gt 0.5*v(vdd)[0]
 let normal_mode = ten_v lt 0.5*v(vdd)[0]

@@ -29,7 +29,7 @@ rstart    start_src  start      50
 * SAR, no host restore
 * ----------------------------------------------------------------------------
 
-xsar clk rst_n test_en start 0 0 0 0 0 cmp code0 code1 code2 code3 done range_err vdd 0
+xsar clk rst_n test_en start 0 0 0 0 0 cmp code0 code1 code2 code3 done range_err half_sink vdd 0
 + trim_sar_xspice
 
 * ----------------------------------------------------------------------------
@@ -42,6 +42,7 @@ xbuf2     code2_out  code2      vdd 0 sg13g2_buf_1
 xbuf3     code3_out  code3      vdd 0 sg13g2_buf_1
 xbufdone  done_out   done       vdd 0 sg13g2_buf_1
 xbuferr   range_out  range_err  vdd 0 sg13g2_buf_1
+xbufhalf  half_out   half_sink  vdd 0 sg13g2_buf_1
 
 cload0    code0_out  0          5f
 cload1    code1_out  0          5f
@@ -49,6 +50,7 @@ cload2    code2_out  0          5f
 cload3    code3_out  0          5f
 cloaddone done_out   0          5f
 cloaderr  range_out  0          5f
+cloadhalf half_out   0          5f
 
 * ----------------------------------------------------------------------------
 * Comparator stand-in

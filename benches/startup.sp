@@ -23,7 +23,7 @@ Rten     vss   ten   50
 Xref     vdd vss iref_out bias_ref
 Viref    iref_out ibias 0
 Xmir     vdd vss ibias code0 code1 code2 code3 ten vb1 vb2 vb4 vb2r vb4r
-+        ihalf vcm nb_det nb_cmp bias_mirror
++        ihalf vcm nb_det nb_cmp vss bias_mirror
 Vhalf    ihalf vss 0.9
 
 .option method=gear reltol=1e-4

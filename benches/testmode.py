@@ -61,8 +61,9 @@ rsup    vsup vdd 0.1
 {codes}
 vten    ten  0 {{vdd}}
 {selects}
+vsink   hsink 0 0
 xdut    vdd 0 rf_in rf_out iref ten sel0 sel1 amux_out
-+       code_in0 code_in1 code_in2 code_in3 cmp phoda
++       code_in0 code_in1 code_in2 code_in3 cmp hsink phoda
 
 * tester reference and meter as in tester.sp
 iiref   0 iref 5m

@@ -425,8 +425,10 @@ with range_err. The shared bias chain adds a random spread of about 3.5%
 top of the corner spread, and a 4-bit window of 43 points cannot hold both.
 A run with MV2 as four separate 6.35 um diodes and its copy scaled by four
 (schematic, slow_hot) still had 6 of 20 samples outside. The window needs a
-mirror whose ratio does not move with the MOS corner (section 2.7), which is
-left open in ``signoff/pending``.
+mirror whose ratio does not move with the MOS corner (section 2.7). The
+window was then rebuilt from the measured spread (2.9 to 2.13), and the
+``make trim-mismatch`` run was dropped once the locked rows took 20 samples
+at every corner.
 
 2.7 PTAT reference over rsil
 ----------------------------
@@ -486,6 +488,297 @@ table (extracted leaves).
 A part trimmed once holds the average S21 above 10 dB over the range, and
 its flatness exceeds 1.5 dB only at fast_cold, where its current is 18% high.
 
+
+2.9 Gate-bias diodes of separate fingers
+----------------------------------------
+
+With one MV2 finger (6.4/0.13 um) the random spread of the untrimmed
+current was 3.5% (one sigma) over 20 samples, about 80% of its variance from
+that finger, so the corner offset and the spread together overran the
+window (2.6). MV2 is now four separate fingers of M2's own size
+(6.5/0.13 um) and MV1 two separate fingers of M1's size (2/0.13 um), each
+drawn beside the copy that feeds it, and the copy ratios were scaled to
+keep the cell currents. ``make extract`` keeps these fingers apart, so each
+carries its own mismatch draw. The shared spread fell to 1.8 to 2.0% at the
+five corners (40 samples a corner, DC operating points of the whole circuit
+at code 0111, scratch runs on the extracted cells with the mirror
+schematic). The larger diodes cost 1.2 mA of supply current (2.14). Fewer
+fingers would save power but widen the window that the spread needs, and
+with two fingers the needed reach grows by about 1.3 points.
+
+2.10 Window from the corner spread
+----------------------------------
+
+The window is sized from the mean and sigma of the untrimmed current at each
+corner, so that the mean plus or minus three sigma at every corner lies
+within the reach of codes 0001 and 1110. The DAC now gives I_u (18 + code),
+and the copy ratios put the typical part on code 0111. The trim bench prints
+the correction that each part needs at the reset code (reach_need_pct) and
+the corrections that codes 0001 and 1110 give (reach_low_pct and
+reach_high_pct), measured in the same transient by loading those codes
+after the trimmed read. The figures of the 20 mismatch samples at each
+corner (``signoff run``, extracted core) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 22 22 10
+
+   * - Corner
+     - Mean at 0111 (%)
+     - Sigma (%)
+     - Needed, mean +- 3 sigma (%)
+     - Reach of 0001 / 1110 (%)
+     - Codes found
+   * - tt
+     - +0.66
+     - 1.90
+     - -6.0 to +5.3
+     - -21.9 / +24.7
+     - 6 to 8
+   * - slow
+     - -11.21
+     - 1.83
+     - +6.1 to +20.0
+     - -22.4 / +24.9
+     - 9 to 12
+   * - slow_hot
+     - -14.63
+     - 1.51
+     - +11.2 to +23.7
+     - -21.8 / +24.4
+     - 11 to 13
+   * - fast
+     - +9.58
+     - 1.92
+     - -13.3 to -3.7
+     - -21.1 / +23.8
+     - 3 to 5
+   * - fast_cold
+     - +18.86
+     - 2.39
+     - -20.7 to -10.5
+     - -21.8 / +24.7
+     - 1 to 3
+
+The narrowest margins are 0.7 points at slow_hot and 1.1 points at
+fast_cold, so the window is set by these two corners. No search of the
+100 samples ended with range_err. An offset of 20 units (scratch runs)
+left fast_cold short by 1.8 points, and 18 units centre the two corners.
+
+2.11 End codes and the half-step sink
+-------------------------------------
+
+A search that decides 0000 or 1111 now makes one more comparison at that
+code, with the same timing as a trial. At 0000 the half-step source adds to
+the reference as in the search, and 0000 is kept when the replica is still
+below the reference plus half a step. At 1111 the SAR raises half_sink,
+which turns the half-step source off and a half-step sink on (MSK, 47 DAC
+units behind the switch MSKW), and 1111 is kept when the replica is at least
+the reference less half a step. Otherwise the previous code is restored
+with range_err, as before. The source gives 94.6 uA and the sink 86.1 uA at
+tt (``bias_dc``, schematic, with 44 sink units; the sink now has 47),
+against half a cell unit of about 95 uA.
+
+2.12 Half-step gate kicked by the iref swing
+--------------------------------------------
+
+At slow the first search with the new window ended on code 12 with the
+cells 4.8% high, two codes above the static comparison (``trim``, mirror
+schematic). The half-step source MPHO (1440/1 um) runs in weak inversion so
+that it holds its current with 0.14 V across it, and every swing of the
+iref node between about 0.35 and 1.35 V coupled through its gate-drain
+capacitance into its gate. That gate was fed through a 1/0.13 um
+transmission gate, so it recovered with a time constant of about 100 ns, and
+the half step read up to 385 uA in place of 95 uA during a trial. The gate
+switch (MTH and MTHP) is now 8/0.13 um, and the same search ends on code 11
+(1.6%). The figures come from a transient of ``trim`` at slow with the
+replica, half-step and iref currents saved.
+
+2.13 Accuracy after trim with mismatch
+--------------------------------------
+
+Three designs were run with 20 mismatch samples at each of the five corners
+(the locked seeds), with the figures given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Design
+     - Outside 5%
+     - Worst
+     - range_err
+   * - Single MV2 finger, offset of 26 units (``signoff run`` of the
+       full build, slow_hot and fast_cold only)
+     - 12 of 40
+     - 27.7% (fast_cold)
+     - 12
+   * - 1. Diodes of separate fingers, offset of 18 units, end-code check
+       (``signoff sim``, mirror schematic)
+     - 5 of 100
+     - 7.0% (slow)
+     - 0
+   * - 2. As 1, with the wide half-step gate switch (``signoff sim``,
+       drawn mirror)
+     - 3 of 100
+     - 6.0% (fast)
+     - 0
+
+The accuracy budget at each corner is half a step, plus 2.5 sigma of the
+cell-to-replica mismatch, plus the error of the comparison. Its terms are
+given in the following table (scratch runs of the DC operating point with
+40 to 60 samples for the mismatch). The comparison was measured at slow
+alone (``make boundary``). At the other corners the table carries the
+0.5% allocated to it, which no run has measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Corner
+     - Half a step (%)
+     - Cell to replica, sigma (%)
+     - Comparison (%)
+     - Budget (%)
+   * - tt
+     - 1.8
+     - 1.15
+     - 0.5
+     - 5.2
+   * - slow
+     - 1.6
+     - 1.27
+     - 0.9 to 1.8
+     - 5.7 to 6.6
+   * - slow_hot
+     - 1.5
+     - 1.09
+     - 0.5
+     - 4.7
+   * - fast
+     - 1.9
+     - 1.02
+     - 0.5
+     - 5.0
+   * - fast_cold
+     - 2.1
+     - 1.20
+     - 0.5
+     - 5.6
+
+The budget is met only at slow_hot, and the row stays in
+``signoff/pending``. Two terms set it.
+
+- The cell-to-replica mismatch is nearly all M2's threshold draw. Each cell
+  deviates by 0.8 to 0.9% (one sigma) and the replica by 1.0 to 1.2%.
+  Keeping M2's sixteen fingers apart in the extracted netlist, in place of
+  four groups, did not lower it (60 samples at slow and fast_cold). Halving
+  it needs four times M2's area, which puts four times its gate capacitance
+  on the interstage.
+- The step cannot be finer while the untrimmed current spans -14.6% to
+  +18.9% over the corners. Of that spread the reference gives about
+  -8% to +6.5% (VGS/R, mostly temperature). The rest comes from drain
+  voltages that follow vdd: the DAC legs sit at the switch drain level while
+  their diode sits at its own VGS (-6 to +5%, measured 0.32% of current for
+  each 10 mV), the PMOS copies against their diode (-4.4 to +4.7%), and M2
+  at the regulated node against MV2 at its VGS (-7.9 to +7.8%). Holding each
+  copy at its diode's drain voltage (a cascode at the DAC legs, and a vb2
+  loop whose copy stack of M3 and M2 fingers runs at the regulated node)
+  would leave the reference alone, about 15 points, for which an offset near
+  40 units and half a step near 1.2% fit.
+- The comparison near a code boundary is slow at -40 C. The iref node sits
+  at about vdd + 0.1 V after a trial in which the replica is below the
+  reference and near 0.5 V after one in which it is above, and with a
+  current difference of a few tens of uA the tester's 10 pF slews too slowly
+  to cross vcm within two clock periods. ``make boundary`` at slow puts the
+  code boundaries 0.9 to 1.8% below their static values (design notes 2.15).
+
+2.14 Power budget
+-----------------
+
+The supply current of every branch in normal mode at tt, 1.2 V, 27 C and
+code 0111 is given in the following table (DC operating point of the whole
+circuit, extracted leaves, scratch run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18
+
+   * - Branch
+     - Each (mA)
+     - Total (mA)
+   * - M2 and M3 stack, the cell bias current
+     - 5.04
+     - 15.11
+   * - M1
+     - 5.63
+     - 16.89
+   * - Booster M4
+     - 0.27
+     - 0.80
+   * - MO2 into the four MV2 fingers
+     -
+     - 1.34
+   * - MO1 into the two MV1 fingers
+     -
+     - 0.42
+   * - DAC and its diode MPD
+     -
+     - 0.05
+   * - MO4 into MV4
+     -
+     - 0.03
+   * - Half-step diode MPH, sense mirror
+     -
+     - 0.05
+   * - Reference, vcm divider, detectors, logic buffers
+     -
+     - 0.23
+   * - Total
+     -
+     - 34.92 (41.9 mW)
+
+The diodes of separate fingers added 1.2 mA (1.45 mW) to the full build's
+1.03 mA of mirror current, and MO1 was cut from 107 to 104 fingers to hold M1
+at 5.6 mA. That leaves 0.5 mW below the 42.4 mW budget. A booster that needs
+about 1.7 mW more must take it from M1, which carries 48% of the supply
+current: 5.1 mA in each M1 would free 1.9 mW at a cost of about 0.4 dB of
+gm1, or from a lower current density in MV1. The M2 margin above VDSsat at
+slow and slow_hot is printed by ``sparam`` (m2_headroom_mv).
+
+2.15 Trial settling at -40 C
+----------------------------
+
+``make boundary`` sweeps the tester reference at slow across the boundaries
+of codes 9 to 12 and gives the following transient boundaries (``trim``,
+extracted core), against the static ones from DC operating points of the
+replica.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Boundary
+     - Static (mA)
+     - Transient (mA)
+   * - 9 / 10
+     - 4.840
+     - 4.90 to 4.92
+   * - 10 / 11
+     - 5.002
+     - 4.945 to 4.96
+   * - 11 / 12
+     - 5.164
+     - 5.07 to 5.10
+
+The search keeps a bit while the replica is up to 0.9 to 1.8% above the
+reference plus the half step, so it ends up to half a step high near a
+boundary. Each trial's currents settle within 100 ns (2.12), but the iref
+node does not reach vcm within the trial when the current difference is
+small. A resistor of 2 kohm from iref to vcm, which would hold the node near
+vcm, stopped the transient from advancing after test mode was entered (over
+100 s of CPU for 1.6 us), and it was taken out. This stays open with the
+accuracy row (2.13).
 
 3. Test circuits
 ================
@@ -578,7 +871,9 @@ tested formula, and no bench prints a raw port voltage as a gain.
 When the DAC moved to 26 + code units, the case bench of the trim logic
 still modelled the replica as 28 + code, and its two boundary cases failed
 (1010 and 1001 in place of 1000 and 0111). The model and the boundary
-references (33.49 and 33.51 units) now follow the DAC.
+references (33.49 and 33.51 units) now follow the DAC. The DAC offset and
+the reference now stand in one include (``tests/sar/dac_units.svh``, 18 and
+25 units), from which the model and every case take their numbers.
 
 
 4.5 Booster figure with CB on ground
@@ -626,16 +921,27 @@ transients now run 0.1 ns past it.
 ----------------------
 
 The case bench of the trim logic drives ``trim_sar`` from a model of the
-replica against the reference. The replica carries (26 + code) DAC units
+replica against the reference. The replica carries (18 + code) DAC units
 times a process factor plus a mismatch offset, the half-step source adds
-half a unit at the same factor while test_en is high, and the comparator
+half a unit at the same factor while test_en is high (and takes it away
+while half_sink is high), and the comparator
 output is unknown for 150 ns after each change, so a decision on an
 unsettled sample shows as an unknown code. Besides every code as a target,
 32 searches with offsets drawn within 0.45 step of the target from a fixed
 seed must end on the target, and 12 with offsets of 0.55 to 1.45 steps must
-end on the neighbouring code. A separate reset bench holds every input
+end on the neighbouring code. End codes within half a step (0.45 step) must
+be kept, and end codes 0.55 step out must end with range_err and the
+previous code, with half_sink high for exactly the four clocks of a 1111
+check. Further cases cover a search with the reference off, a fall of
+test_en during the end-code check, a start edge during a search and during
+the check (ignored), a load that lowers done, and a comparator forced to
+the wrong level from just after each sampling edge to just after each
+deciding edge, which the two-flop synchroniser must ignore. A test applies a
+deliberate patch that decides on the raw cmp to a copy of the RTL and
+requires that last case to fail. The case bench holds 98 cases. A separate
+reset bench holds every input
 unknown or toggling before and during reset, and counts unknown bits of
-code, done and range_err at every rising edge for 200 clocks after rst_n
+code, done, range_err and half_sink at every rising edge for 200 clocks after rst_n
 rises, over five reset sequences. ``benches/logic.py`` runs both and
 reports logic.failures and logic.unknown_outputs. A fall of test_en less
 than about two clocks before the last decision lets the search finish with
@@ -649,22 +955,28 @@ kit's stock OpenROAD-flow-scripts, with synthesis by Yosys's built-in slang
 frontend. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners in one session, with a 5% early and late derate in the SDC.
 Timing is repaired once the clock tree is built, with the SDC read again on
-the propagated clock and 0.1 ns of hold margin. The block has 24 registers
+the propagated clock and 0.1 ns of hold margin. The block has 26 registers
 in a 100 um core, and the clock tree is held to a fanout of 8. Fill cells
 are placed ahead of detailed routing, and decap cells are not used.
 
 The SDC times the block against the tester clock of 10 MHz. The tester must
 change its inputs 5 to 30 ns after a rising edge of clk and strobe the
 outputs at least 30 ns ahead of the next one. cmp has no phase to clk and
-enters a synchroniser, so only its wire is bounded (10 ns, no hold check).
+enters a synchroniser, so only its wire is bounded (10 ns from the port, no
+hold check). It also carries an input delay of 0 ns on clk, which only
+makes its first flop a timed endpoint, so that no endpoint is left
+unconstrained. The clock tree is built without dummy loads, because the
+flow's dummy-load cells had outputs with no net and were reported as
+unannotated drivers.
 
 The flow bench times the routed design again in OpenSTA, one corner a
 session with that corner's Liberty alone, on parasitics that OpenRCX
 extracts from the routed layout. The platform's rules hold one typical RC
 corner, which is scaled up by 11% at slow and down by 11% at fast. The
-violations are those left by the detailed router plus the errors of the
-kit's KLayout DRC deck (main and full rule sets and antenna rules, density
-aside) on the final GDS. No LVS of the routed block is run, because the
+violations are those left by the detailed router, the errors of the kit's
+KLayout DRC deck (main and full rule sets and antenna rules, density aside)
+on the final GDS, the unconstrained endpoints and the warnings of
+``check_setup`` at either corner. No LVS of the routed block is run, because the
 flow's ``make lvs`` fails as installed.
 
 4.11 Stale loads in the mirror's own bench

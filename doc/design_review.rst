@@ -362,3 +362,143 @@ given in the following table.
      - Medium
      - Typical power is budgeted at 42.4 mW at most.
      - The ``power`` row.
+
+
+5. Review of the full build
+===========================
+
+The full build was run from a clean clone, read as a designer would and
+measured at seven points of the operating range that are not corners. Its
+cases are given in the following table, with the coverage as it now stands.
+Rows 23, 27, 28, 29 and 34 are covered by later work, whose runs are named
+where they exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - **The booster is shorted at its own output.** gm4 RL4 is 0.13 to
+       0.15 and CG3 with RG3 loads the M3 gate node to 15 ohm at 10.6 GHz,
+       so the booster adds 0.10 to 0.17 dB.
+     - High
+     - Later work: the booster without the M3-gate shunt, with enough M4
+       current to add at least 1.0 dB at 10.6 GHz. Not built yet.
+     - Later work. Today ``sparam`` prints booster_gain_10g6_db at every
+       corner, and ``rgc_loop`` its loop.
+   * - 24
+     - **A search that ends on an end code is flagged though the part is
+       in range.** With 20 samples 8 searches at slow_hot and 4 at
+       fast_cold decided an end code, raised range_err and restored 0111.
+     - High
+     - The mismatch rows run 20 samples at five corners. A decided end code
+       gets one more comparison, with the half step reversed at 1111
+       (design notes 2.11).
+     - ``bias_trimmed_mismatch`` at five corners (no range_err in 100
+       samples), and the end-code cases of the SAR bench.
+   * - 25
+     - **One diode sets most of the trimmable spread.** The single MV2
+       finger gave about 80% of a 2.5 to 4.0% spread.
+     - High
+     - MV2 of four and MV1 of two separate fingers of the devices they
+       copy, beside their copies, and a window sized from the measured mean
+       and sigma at each corner (design notes 2.9 and 2.10).
+     - ``bias_untrimmed_mismatch`` and the reach figures of ``trim`` at
+       five corners.
+   * - 26
+     - **The M1 branch is neither trimmed nor measured.**
+     - Medium
+     - MV1 of two M1 fingers, and the M1 error after trim printed against
+       its design current of 5.6 mA.
+     - im1_err_pct of ``trim`` at five corners and in every sample.
+   * - 27
+     - **The extracted cell is simulated at the optimistic end of its
+       parasitics** (pre_layout=0, no gate-bar resistance).
+     - High
+     - Later work: pre_layout=1 and the drawn gate feed's resistance in
+       every bench.
+     - Later work. Not built yet.
+   * - 28
+     - **The drawn cell's DC wires run far above current density.**
+     - High
+     - Later work: the gain cell redrawn for its currents.
+     - Later work. Not built yet.
+   * - 29
+     - **The model's IIP3 is 2.7 dB optimistic.**
+     - Medium
+     - Later work: a two-tone block fit in place of the DC sweeps.
+     - Later work, ``make linearity``. Not built yet.
+   * - 30
+     - **Small slips of the logic and the flow.**
+     - Low
+     - done falls on a load. Cases for a start during a search, for a
+       comparator that changes within a period and for end codes inside
+       and outside the window. An input delay on cmp, and the flow bench
+       counts unconstrained endpoints and check_setup warnings
+       (design notes 4.9 and 4.10).
+     - ``logic`` (98 cases) and ``flow`` (violations 0), and a unit test
+       that requires a raw-cmp mutant to fail.
+
+
+6. Review of the revision after the full build
+==============================================
+
+The revised plan was reviewed once more before this work. Its cases are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - **A repeated comparison cannot accept code 1111.** The last trial
+       has already shown I(15) below the reference plus half a step.
+     - High
+     - The check at 1111 sinks the half step and accepts when I(15) is at
+       least the reference less half a step. The check at 0000 keeps the
+       source as in the search.
+     - The end-code cases of the SAR bench, and ``bias_trimmed_mismatch``
+       at slow_hot and fast_cold.
+   * - 32
+     - **A scratch window moves the typical target and shortens the low
+       side.**
+     - High
+     - The window was sized from the measured mean and sigma at each
+       corner, and ``trim`` prints the reach needed and given. The typical
+       part sits on code 0111 (design notes 2.10).
+     - reach_need_pct, reach_low_pct and reach_high_pct of ``trim`` at five
+       corners.
+   * - 33
+     - **Half a step plus two sigma does not hold a 20-sample row.**
+     - High
+     - The budget of half a step, 2.5 sigma and the comparison was worked
+       out at each corner. It is met at slow_hot only. The row stays open
+       with its figures and three attempts (design notes 2.13).
+     - ``bias_trimmed_mismatch`` at five corners, listed in
+       ``signoff/pending``.
+   * - 34
+     - **Twenty minutes of CI does not fit the added runs.**
+     - Medium
+     - The README keeps the CPU time of each bench at each corner from the
+       clean-clone CI run. The gain steps of later work run inside
+       ``sparam``.
+     - cpu_s of every bench, and the README's table.
+   * - 35
+     - **The larger diodes and the booster together break the power and
+       headroom budgets.**
+     - Medium
+     - The diodes add 1.2 mA and typical power is 41.9 mW at code 0111.
+       The power table names M1 as the source of the booster's share
+       (design notes 2.14).
+     - The ``power`` row, and m2_headroom_mv of ``sparam`` at slow and
+       slow_hot.

@@ -37,9 +37,12 @@ export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
 # ----------------------------------------------------------------------------
 # Clock tree and repair
 # ----------------------------------------------------------------------------
-# Liberty limits every net to a fanout of 8, the clock tree too.
-export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+# Liberty limits every net to a fanout of 8, the clock tree too. Dummy loads
+# are left out, because their outputs carry no net and the routed timing
+# refuses a driver without parasitics.
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+                            -distance_between_buffers 100 -sink_clustering_size 8 \
+                            -dont_use_dummy_load
 
 # Timing is repaired once the tree is built, with the SDC read again on the
 # propagated clock. Hold gets 0.1 ns to spare, because the flow times both

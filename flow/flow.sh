@@ -33,6 +33,7 @@ export RCX_RULES=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules
 for corner in slow:slow_1p08V_125C:1.11 fast:fast_1p32V_m40C:0.89; do
     IFS=: read -r name liberty scale <<< "$corner"
     CORNER_LIB=$lib/sg13g2_stdcell_$liberty.lib RC_SCALE=$scale SPEF_FILE=$work/sta_$name.spef \
+        CHECK_FILE=$work/check_setup_$name.rpt \
         openroad -no_init -no_splash -threads 1 -exit "$here/sta.tcl" > "$work/sta_$name.rpt" 2>&1
 done
 

@@ -24,12 +24,20 @@ write_spef $::env(SPEF_FILE)
 read_spef  $::env(SPEF_FILE)
 
 # ----------------------------------------------------------------------------
-# Reports
+# Constraint checks
 # ----------------------------------------------------------------------------
 set sta_recovery_removal_checks_enabled 1
 
+# The status line goes last, so a check cut short leaves a file without it.
+set setup_clean [check_setup -verbose > $::env(CHECK_FILE)]
+set check_file  [open $::env(CHECK_FILE) a]
+puts  $check_file "check_setup clean $setup_clean"
+close $check_file
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
 report_parasitic_annotation
-check_setup -verbose
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_worst_slack -max -digits 4

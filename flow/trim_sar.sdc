@@ -41,7 +41,11 @@ set_output_delay -clock clk -max 30.0 [all_outputs]
 set_output_delay -clock clk -min  0.0 [all_outputs]
 
 # cmp comes from the comparator and has no phase to clk. It enters a
-# two-stage synchroniser, so only its wire is bounded.
+# two-stage synchroniser, so only its wire is bounded (10 ns) and hold is not
+# checked. The zero input delay gives the port a clock, so the first flop is
+# a timed endpoint. It adds nothing to the 10 ns, which is counted from the
+# port.
+set_input_delay  -clock clk 0.0 [get_ports cmp]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports cmp]
 set_false_path -hold -from [get_ports cmp]
 

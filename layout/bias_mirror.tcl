@@ -12,23 +12,22 @@ set unit_rows   4
 set unit_cols   20
 set sw_w        1.0     ;# DAC switches, a finger a unit
 set sw_l        0.13
-set msb_nf      26
+set msb_nf      18
 set copy_w      4.0     ;# MPD, MO1, MO2 and MO4 fingers
 set copy_l      1.0
 set half_w      10.0    ;# MPH and MPHO fingers
 set half_l      1.0
-set mpd_nf      16
-set mo1_nf      62
-set mo2_nf      74
-set mo4_nf      8
-set mph_nf      32
-set mpho_nf     {46 47 46}
-set mv1         {2.5 0.13 1}    ;# gate-bias diodes, w l nf
-set mv2         {6.4 0.13 1}
+set mph_nf      25
+set mpho_nf     {59 42 43}
+set sink_nf     {24 23}         ;# MSK rows
+set sink_sw_nf  47
+set mv1         {2.0 0.13 2}    ;# gate-bias diodes, w l devices
+set mv2         {6.5 0.13 4}
 set mv4         {2.0 0.13 1}
 set sense_wl    2.0     ;# MPB, MNDT and MNCP, 2u/2u
-set logic_w     1.0     ;# test-mode switches
+set logic_w     1.0     ;# test-mode switches and half-step logic
 set logic_wn    0.5
+set gate_sw_w    2.0     ;# MTH and MTHP fingers, four each
 set logic_l     0.13
 set cap_side    26.0
 set res_w       0.5
@@ -43,18 +42,28 @@ set dac_y0      0.0
 set dac_dy      4.6
 set dac_dx      9.8     ;# pitch of the two-unit instances
 set dac_shift   2.45    ;# offset from row to row, keeps drain verticals apart
+set sink_y      [list -4.6 -9.2]
 set row_b       19.5
-set nwell_y     [list 23.2 67.5]
+set nwell_y     [list 23.2 86.1]
 set nwell_x     [list -1.0 135.0]
-set row_c       [list 26.5 32.7 38.9 48.1 60.3]
-set ntap_c      [list 29.6 35.8 42.0 54.2 66.4]
-set ptap_y      [list -2.3 2.3 6.9 11.5 16.1 21.9]
-set diode_x     138.5
-set res_x       [list 146.0 149.0 152.0]
-set cap_y       83.1
+set row_c       26.5
+set small_gap   2.6
+set logic_x     70.0
+set logic_gap   4.0
+set logic_shift 2.25    ;# PMOS against NMOS, puts their verticals apart
+set copy_y0     32.7
+set copy_dy     6.2
+set copy_xc     67.5
+set row_h       [list 66.7 78.9]
+set ntap_c      [list 29.6 35.8 42.0 48.2 54.4 60.6 72.8 85.0]
+set ptap_y      [list -11.5 -6.9 -2.3 2.3 6.9 11.5 16.1 21.9]
+set diode_x     137.0
+set diode_dx    2.0
+set res_x       [list 148.5 151.5 154.5]
+set cap_y       101.7
 set cap_x       [list 16.0 48.0 80.0 112.0]
-set trunk_lo    -4.0
-set trunk_hi    68.0
+set trunk_lo    -13.0
+set trunk_hi    86.6
 set trunk_pitch 1.1
 set power_nets  {vdd vss}
 
@@ -166,16 +175,30 @@ proc gate_bar {net w l x0 y x_end} {
     term $net m3 $pad $pad $gy
 }
 
+# A source on the net of source_tie (net and y) runs down on metal 1 to the
+# tap strip at that y instead of taking a track.
+set source_tie {}
+
 # Drain (even stripes) and source (odd stripes) joined on metal 3 tracks
 proc sd_tracks {w l x0 y nf drain source} {
+    global source_tie
     set yc [expr {$y - 0.095}]
+    set tracks [list $drain 0 [expr {$yc + $w / 4.0}]]
+    if {[llength $source_tie] && $source eq [lindex $source_tie 0]} {
+        for {set k 1} {$k <= $nf} {incr k 2} {
+            set x [stripe_x $x0 $l $k]
+            rect m1 [expr {$x - 0.15}] [lindex $source_tie 1] [expr {$x + 0.15}] $yc
+            if {$w < 0.9} { landing m2 $source $x $yc }
+        }
+    } else {
+        lappend tracks $source 1 [expr {$yc - $w / 4.0}]
+    }
     if {$w < 0.9} {
-        stripe_pad $drain  [stripe_x $x0 $l 0] $yc
-        stripe_pad $source [stripe_x $x0 $l 1] $yc
+        foreach {net parity ty} $tracks { stripe_pad $net [stripe_x $x0 $l $parity] $yc }
         return
     }
     set th [expr {$w >= 2.0 ? 0.2 : 0.1}]
-    foreach {net parity ty} [list $drain 0 [expr {$yc + $w / 4.0}] $source 1 [expr {$yc - $w / 4.0}]] {
+    foreach {net parity ty} $tracks {
         set xs {}
         for {set k $parity} {$k <= $nf} {incr k 2} { lappend xs [stripe_x $x0 $l $k] }
         set first [lindex $xs 0]
@@ -196,11 +219,11 @@ proc mos {name type w l nf x0 y drain gate source} {
     return $x_end
 }
 
-# Devices left to right from x; each starts 1.6 um (PMOS 2 um) after the last stripe
-proc mos_row {x y devices} {
+# Devices left to right from x; each starts gap (PMOS 0.4 um more) after the last stripe
+proc mos_row {x y devices {gap 1.6}} {
     foreach device $devices {
         lassign $device name type w l nf drain gate source
-        set x [expr {[mos $name $type $w $l $nf $x $y $drain $gate $source] + 1.6}]
+        set x [expr {[mos $name $type $w $l $nf $x $y $drain $gate $source] + $gap}]
         if {[string match *pmos $type]} { set x [expr {$x + 0.4}] }
     }
     return $x
@@ -232,19 +255,29 @@ proc tap_column {net x y1 y2} {
 # Each pair of cells mirrored through the array centre takes one entry,
 # so every leg has its centroid at the centre. MD0 shares the innermost
 # pair with a dummy, and the odd units of MN0 and MNB share one pair.
+# The outermost pairs left over are dummies.
 # Legs by drain: sb MB, ibias MN0, s3 to s0 MD3 to MD0, gh MNH, pb MNB.
 set pair_counts {
-    {sb 13} {ibias 12} {s3 4} {gh 4} {s2 2} {pb 2} {ibias/pb 1}
+    {sb 9} {ibias 12} {s3 4} {gh 4} {s2 2} {pb 2} {ibias/pb 1}
 }
-set ranked {}
-foreach entry $pair_counts {
-    lassign $entry net count
-    for {set k 0} {$k < $count} {incr k} {
-        lappend ranked [list [expr {($k + 0.5) / $count}] $net]
+
+proc interleave {counts} {
+    set ranked {}
+    foreach entry $counts {
+        lassign $entry net count
+        for {set k 0} {$k < $count} {incr k} {
+            lappend ranked [list [expr {($k + 0.5) / $count}] $net]
+        }
     }
+    set nets {}
+    foreach entry [lsort -real -index 0 $ranked] { lappend nets [lindex $entry 1] }
+    return $nets
 }
-set pair_nets [list s0/vss s1]
-foreach entry [lsort -real -index 0 $ranked] { lappend pair_nets [lindex $entry 1] }
+
+set pair_nets [concat [list s0/vss s1] [interleave $pair_counts]]
+set spare [expr {$unit_rows * $unit_cols / 2 - [llength $pair_nets]}]
+if {$spare < 0} { error "DAC array holds [expr {$unit_rows * $unit_cols / 2}] pairs, legs need [llength $pair_nets]" }
+lappend pair_nets {*}[lrepeat $spare vss]
 
 set cells {}
 for {set r 0} {$r < $unit_rows / 2} {incr r} {
@@ -334,8 +367,19 @@ for {set r 0} {$r < $unit_rows} {incr r} {
 }
 
 # ----------------------------------------------------------------------------
+# Half-step sink
+# ----------------------------------------------------------------------------
+foreach nf $sink_nf y $sink_y name {MSKA MSKB} {
+    mos $name sg13_lv_nmos $unit_w $unit_l $nf $dac_x0 $y sk ibias vss
+}
+
+# ----------------------------------------------------------------------------
 # DAC switches, sense diodes and test-mode NMOS
 # ----------------------------------------------------------------------------
+# The small devices here and in the rows above stand well apart, and the
+# sources on vss drop to the tap strip below. Both leave room for the
+# verticals of the DAC legs.
+set source_tie [list vss [lindex $ptap_y end-1]]
 mos_row 4.0 $row_b [list \
     [list MSB  sg13_lv_nmos $sw_w $sw_l $msb_nf dac vdd sb] \
     [list MW3  sg13_lv_nmos $sw_w $sw_l 8  dac code3 s3] \
@@ -344,42 +388,256 @@ mos_row 4.0 $row_b [list \
     [list MW0  sg13_lv_nmos $sw_w $sw_l 1  dac code0 s0] \
     [list MNDT sg13_lv_nmos $sense_wl $sense_wl 1 nb_det nb_det vss] \
     [list MNCP sg13_lv_nmos $sense_wl $sense_wl 1 nb_cmp nb_cmp vss] \
-    [list MTH  sg13_lv_nmos $logic_w  $logic_l 1 gh test_en ghs] \
     [list MT2  sg13_lv_nmos $logic_w  $logic_l 1 vb2 test_en vb2r] \
     [list MT4  sg13_lv_nmos $logic_w  $logic_l 1 vb4 test_en vb4r] \
     [list MZ2  sg13_lv_nmos $logic_wn $logic_l 1 vb2r en_b vss] \
     [list MZ4  sg13_lv_nmos $logic_wn $logic_l 1 vb4r en_b vss] \
     [list MIN  sg13_lv_nmos $logic_wn $logic_l 1 en_b test_en vss] \
-]
+] $small_gap
 
 # ----------------------------------------------------------------------------
-# PMOS copies and half step, each copy with its NMOS diode beside it
+# Sense mirror and test-mode PMOS
 # ----------------------------------------------------------------------------
-lassign $row_c y0 y1 y2 y3 y4
-set copy_p [expr {$copy_l + 0.38}]
-set right [expr {[lindex $nwell_x 1] - 1.5}]
-
-mos_row 2.0 $y0 [list \
+mos_row 2.0 $row_c [list \
     [list MPB  sg13_lv_pmos $sense_wl $sense_wl 1 pb pb vdd] \
     [list MPB1 sg13_lv_pmos $sense_wl $sense_wl 1 nb_det pb vdd] \
     [list MPB2 sg13_lv_pmos $sense_wl $sense_wl 1 nb_cmp pb vdd] \
-    [list MTHP sg13_lv_pmos $logic_w $logic_l 1 ghs en_b gh] \
-    [list MUH  sg13_lv_pmos $logic_w $logic_l 1 ghs test_en vdd] \
     [list MT2P sg13_lv_pmos $logic_w $logic_l 1 vb2r en_b vb2] \
     [list MT4P sg13_lv_pmos $logic_w $logic_l 1 vb4r en_b vb4] \
     [list MIP  sg13_lv_pmos $logic_w $logic_l 1 en_b test_en vdd] \
-]
-mos MO4 sg13_lv_pmos $copy_w $copy_l $mo4_nf [expr {$right - $mo4_nf * $copy_p}] $y0 vb4 dac vdd
-mos MV4 sg13_lv_nmos {*}$mv4 $diode_x $y0 vb4 vb4 vss
+] [expr {$small_gap - 0.4}]
 
-set x [expr {$right - ($mpd_nf + $mo1_nf) * $copy_p - 2.0}]
-set x [expr {[mos MPD sg13_lv_pmos $copy_w $copy_l $mpd_nf $x $y1 dac dac vdd] + 2.0}]
-mos MO1 sg13_lv_pmos $copy_w $copy_l $mo1_nf $x $y1 vb1 dac vdd
-mos MV1 sg13_lv_nmos {*}$mv1 $diode_x $y1 vb1 vb1 vss
+# ----------------------------------------------------------------------------
+# Half-step switches and their logic
+# ----------------------------------------------------------------------------
+set x [mos_row $logic_x $row_b [list \
+    [list MHSN sg13_lv_nmos $logic_wn $logic_l 1 hs_b half_sink vss] \
+    [list MSAN sg13_lv_nmos $logic_wn $logic_l 1 src_off test_en srcn] \
+    [list MSBN sg13_lv_nmos $logic_wn $logic_l 1 srcn hs_b vss] \
+    [list MSIN sg13_lv_nmos $logic_wn $logic_l 1 src_on src_off vss] \
+    [list MKAN sg13_lv_nmos $logic_wn $logic_l 1 snk_on en_b vss] \
+    [list MKBN sg13_lv_nmos $logic_wn $logic_l 1 snk_on hs_b vss] \
+    [list MTH  sg13_lv_nmos $gate_sw_w $logic_l 4 gh src_on ghs] \
+] $logic_gap]
+mos MSKW sg13_lv_nmos $sw_w $sw_l $sink_sw_nf [expr {$x + 1.0}] $row_b ihalf snk_on sk
+set source_tie {}
+mos_row [expr {$logic_x + $logic_shift}] $row_c [list \
+    [list MHSP sg13_lv_pmos $logic_w $logic_l 1 hs_b half_sink vdd] \
+    [list MSAP sg13_lv_pmos $logic_w $logic_l 1 src_off test_en vdd] \
+    [list MSBP sg13_lv_pmos $logic_w $logic_l 1 src_off hs_b vdd] \
+    [list MSIP sg13_lv_pmos $logic_w $logic_l 1 src_on src_off vdd] \
+    [list MKAP sg13_lv_pmos $logic_w $logic_l 1 snkp en_b vdd] \
+    [list MKBP sg13_lv_pmos $logic_w $logic_l 1 snk_on hs_b snkp] \
+    [list MUH  sg13_lv_pmos $logic_w $logic_l 1 ghs src_on vdd] \
+    [list MTHP sg13_lv_pmos $gate_sw_w $logic_l 4 ghs src_off gh] \
+] [expr {$logic_gap - 0.4}]
 
-mos MO2 sg13_lv_pmos $copy_w $copy_l $mo2_nf [expr {$right - $mo2_nf * $copy_p}] $y2 vb2 dac vdd
-mos MV2 sg13_lv_nmos {*}$mv2 $diode_x $y2 vb2 vb2 vss
+# ----------------------------------------------------------------------------
+# PMOS copy array: stripe plan
+# ----------------------------------------------------------------------------
+# Stripes sit on a grid of half a finger pitch about the array centre. Each
+# entry of copy_rows is a row, given as segments of diffusion (first stripe
+# and the nets of its stripes). A drain stripe (d) carries the two fingers
+# beside it, and each pair of drain stripes mirrored through the centre
+# goes to one copy. Odd finger counts need single fingers, which only a
+# diffusion end gives, so the centre row is broken four times, each break
+# one gate wide. Its two single fingers go to MPD (the middle one) and MO2.
+set copy_p      [expr {$copy_l + 0.38}]
+set copy_counts {dac 13 vb1 104 vb2 325 vb4 8}
+set copy_pairs  {{vb2 81} {vb1 26} {dac 3} {vb4 2}}
+set copy_centre 2
+set outer_d     46
+set half_d      20
 
+proc stripes {head count tail} {
+    set nets $head
+    for {set k 0} {$k < $count} {incr k} { lappend nets d vdd }
+    return [concat $nets $tail]
+}
+
+set outer [stripes {vdd vdd} $outer_d vdd]
+set left  [stripes {vdd vdd} $half_d {}]
+set right [stripes {vdd} $half_d vdd]
+set outer_row [list [list [expr {1 - [llength $outer]}] $outer]]
+set copy_rows [list $outer_row $outer_row [list \
+    [list [expr {-7 - 2 * [llength $left]}] $left] \
+    {-1 {dac vdd}} \
+    {3  {vb2 vdd}} \
+    [list 9 $right] \
+] $outer_row $outer_row]
+
+proc copy_x {u} {
+    global copy_xc copy_p
+    return [expr {$copy_xc + $u * $copy_p / 2.0}]
+}
+
+set entries {}
+set r 0
+foreach row $copy_rows {
+    foreach segment $row {
+        lassign $segment start nets
+        foreach net $nets {
+            set plan($r,$start) $net
+            if {$net eq "d" && ($r < $copy_centre || ($r == $copy_centre && $start < 0))} {
+                set dy [expr {($r - $copy_centre) * $copy_dy}]
+                lappend entries [list [expr {hypot([copy_x $start] - $copy_xc, $dy)}] $r $start]
+            }
+            incr start 2
+        }
+    }
+    incr r
+}
+set pair_nets [interleave $copy_pairs]
+if {[llength $pair_nets] != [llength $entries]} {
+    error "copy array has [llength $entries] stripe pairs, copies need [llength $pair_nets]"
+}
+foreach entry [lsort -real -index 0 $entries] net $pair_nets {
+    lassign $entry dist r u
+    set plan($r,$u) $net
+    set plan([expr {2 * $copy_centre - $r}],[expr {-$u}]) $net
+}
+
+# Finger counts and centroids, from the stripes on each side of a gate
+foreach {net count} $copy_counts { set fingers($net) {} }
+set r 0
+foreach row $copy_rows {
+    foreach segment $row {
+        lassign $segment start nets
+        for {set u $start} {$u < $start + 2 * ([llength $nets] - 1)} {incr u 2} {
+            set pair [list $plan($r,$u) $plan($r,[expr {$u + 2}])]
+            set owner [lsearch -all -inline -not $pair vdd]
+            if {[llength $owner] > 1} { error "copy finger at row $r, $u lies between two drains" }
+            if {[llength $owner] == 1} { lappend fingers($owner) [list [expr {$u + 1}] $r] }
+        }
+    }
+    incr r
+}
+foreach {net count} $copy_counts {
+    if {[llength $fingers($net)] != $count} {
+        error "copy on $net has [llength $fingers($net)] fingers, not $count"
+    }
+    set sx 0.0
+    set sy 0.0
+    foreach finger $fingers($net) {
+        lassign $finger u r
+        set sx [expr {$sx + [copy_x $u] - $copy_xc}]
+        set sy [expr {$sy + ($r - $copy_centre) * $copy_dy}]
+    }
+    puts [format "bias_mirror: copy on %s, %d fingers, centroid %+.3f %+.3f um" \
+        $net $count [expr {$sx / $count}] [expr {$sy / $count}]]
+}
+
+# ----------------------------------------------------------------------------
+# PMOS copy array: drawing
+# ----------------------------------------------------------------------------
+# Every segment is one generated device. The drains and vdd are joined on
+# metal 3 tracks along each row, and the gates on one metal 1 bar. The
+# dummy at each row end has its gate tied to the outer vdd stripe.
+set copy_track {vdd -1.5 vb2 -0.7 vb1 0.0 dac 0.7 vb4 1.4}
+set r 0
+foreach row $copy_rows {
+    set y  [expr {$copy_y0 + $r * $copy_dy}]
+    set yc [expr {$y - 0.095}]
+    set gy [expr {$yc + $copy_w / 2.0 + 0.22}]
+    set copy_yc($r) $yc
+    foreach net [dict keys $copy_track] { set span($net) {} }
+    set gates {}
+    set dummies {}
+    foreach segment $row {
+        lassign $segment start nets
+        set nf [expr {[llength $nets] - 1}]
+        place_mos XC${r}_$start sg13_lv_pmos $copy_w $copy_l $nf [copy_x $start] $y
+        for {set u $start} {$u <= $start + 2 * $nf} {incr u 2} {
+            set net $plan($r,$u)
+            set x [copy_x $u]
+            square via2 $x [expr {$yc + [dict get $copy_track $net]}] 0.1
+            lappend span($net) $x
+            if {$u == $start} continue
+            set gate [expr {$x - $copy_p / 2.0}]
+            if {$net eq "vdd" && $plan($r,[expr {$u - 2}]) eq "vdd"} {
+                lappend dummies $gate
+            } else {
+                lappend gates $gate
+            }
+        }
+    }
+
+    dict for {net offset} $copy_track {
+        if {![llength $span($net)]} continue
+        set xs [lsort -real $span($net)]
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
+        set ty [expr {$yc + $offset}]
+        set th [expr {$net eq "vdd" ? 0.3 : 0.2}]
+        set end [expr {max($x2 + 0.15, $x1 + 0.6)}]
+        m3rect $net [expr {$x1 - 0.15}] [expr {$ty - $th}] $end [expr {$ty + $th}]
+        set track_end($r,$net) $end
+        if {$net eq "vdd"} {
+            set third [expr {($x2 - $x1) / 3.0}]
+            foreach k {0 1 2} {
+                term vdd m3 [expr {$x1 + $k * $third}] [expr {$x1 + ($k + 1) * $third}] $ty
+            }
+        } else {
+            term $net m3 $x1 $x2 $ty
+        }
+    }
+
+    set half [expr {$copy_l / 2.0 - 0.02}]
+    rect m1 [expr {[lindex $gates 0] - $half}] [expr {$gy - 0.08}] [expr {[lindex $gates end] + $half}] [expr {$gy + 0.08}]
+    set middle [lindex $gates 0]
+    foreach gate $gates {
+        if {abs($gate - $copy_xc) < abs($middle - $copy_xc)} { set middle $gate }
+    }
+    gate_stack dac $middle $gy
+    foreach gate $dummies {
+        set side [expr {$gate < $copy_xc ? -1 : 1}]
+        set xo [expr {$gate + $side * $copy_p / 2.0}]
+        rect m1 [expr {$xo - 0.15}] [expr {$yc + $copy_w / 2.0 - 0.3}] [expr {$xo + 0.15}] [expr {$gy + 0.08}]
+        rect m1 [expr {min($xo, $gate)}] [expr {$gy - 0.08}] [expr {max($xo, $gate)}] [expr {$gy + 0.08}]
+    }
+    incr r
+}
+
+# ----------------------------------------------------------------------------
+# Gate-bias diodes, beside the copy rows that feed them
+# ----------------------------------------------------------------------------
+# Separate devices in a row, with shared tracks and gate bar. A diode drawn
+# with its drain track level with a copy row's track has that track carried
+# over to it on metal 3.
+proc diode {name w l count x y net} {
+    global diode_dx
+    set p  [expr {$l + 0.38}]
+    set yc [expr {$y - 0.095}]
+    for {set k 0} {$k < $count} {incr k} {
+        place_mos ${name}_$k sg13_lv_nmos $w $l 1 [expr {$x + $k * $diode_dx}] $y
+    }
+    set last [expr {$x + ($count - 1) * $diode_dx}]
+    set th [expr {$w >= 2.0 ? 0.2 : 0.1}]
+    foreach {stripe_net offset ty} [list $net 0 [expr {$yc + $w / 4.0}] vss $p [expr {$yc - $w / 4.0}]] {
+        set end [expr {max($last + 0.15, $x + 0.6) + $offset}]
+        m3rect $stripe_net [expr {$x + $offset - 0.15}] [expr {$ty - $th}] $end [expr {$ty + $th}]
+        for {set k 0} {$k < $count} {incr k} { square via2 [expr {$x + $k * $diode_dx + $offset}] $ty 0.1 }
+        term $stripe_net m3 [expr {$x + $offset}] [expr {$last + $offset}] $ty
+    }
+    gate_bar $net $w $l $x $y [expr {$last + $p}]
+}
+
+proc diode_beside {name w l count row net} {
+    global copy_yc copy_track track_end diode_x
+    set ty [expr {$copy_yc($row) + [dict get $copy_track $net]}]
+    set y  [expr {$ty - $w / 4.0 + 0.095}]
+    diode $name $w $l $count $diode_x $y $net
+    m3rect $net [expr {$track_end($row,$net) - 0.2}] [expr {$ty - 0.2}] [expr {$diode_x + 0.15}] [expr {$ty + 0.2}]
+}
+
+diode_beside MV2 {*}$mv2 2 vb2
+diode_beside MV1 {*}$mv1 3 vb1
+diode MV4 {*}$mv4 $diode_x [expr {$copy_y0 + 4 * $copy_dy}] vb4
+
+# ----------------------------------------------------------------------------
+# Half-step source
+# ----------------------------------------------------------------------------
+lassign $row_h y3 y4
 lassign $mpho_nf nf_a nf_b nf_c
 set x [expr {[mos MPH sg13_lv_pmos $half_w $half_l $mph_nf 2.0 $y3 gh gh vdd] + 2.0}]
 mos MPHOA sg13_lv_pmos $half_w $half_l $nf_a $x $y3 ihalf ghs vdd
@@ -394,7 +652,7 @@ lassign $nwell_y ny1 ny2
 rect nwell $nx1 $ny1 $nx2 $ny2
 foreach y $ntap_c { tap_strip ntap vdd [expr {$nx1 + 0.8}] [expr {$nx2 - 0.8}] $y }
 foreach y $ptap_y { tap_strip ptap vss 1.0 [expr {$nx2 - 1.0}] $y }
-tap_column vss [expr {$diode_x + 3.0}] 23.0 43.0
+tap_column vss [expr {$diode_x + 8.0}] 38.0 60.0
 
 # ----------------------------------------------------------------------------
 # vcm divider, vertical rppd bars
@@ -573,7 +831,7 @@ foreach net [array names trunk_x] {
 # Ports, on the trunks in the top cell
 # ----------------------------------------------------------------------------
 set ports {vdd vss ibias code0 code1 code2 code3 test_en vb1 vb2 vb4 vb2r vb4r
-           ihalf vcm nb_det nb_cmp}
+           ihalf vcm nb_det nb_cmp half_sink}
 set index 1
 foreach net $ports {
     set x $trunk_left($net)

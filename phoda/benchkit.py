@@ -121,13 +121,13 @@ def values(log, names):
 
 SEARCH_CONTROL = """
 .control
-tran 0.5n 4.1u 0 2n
-meas tran code0 find v(code_in0) at=4.05u
-meas tran code1 find v(code_in1) at=4.05u
-meas tran code2 find v(code_in2) at=4.05u
-meas tran code3 find v(code_in3) at=4.05u
-meas tran done_v find v(done) at=4.05u
-meas tran range_v find v(range_err) at=4.05u
+tran 0.5n 4.5u 0 2n
+meas tran code0 find v(code_in0) at=4.45u
+meas tran code1 find v(code_in1) at=4.45u
+meas tran code2 find v(code_in2) at=4.45u
+meas tran code3 find v(code_in3) at=4.45u
+meas tran done_v find v(done) at=4.45u
+meas tran range_v find v(range_err) at=4.45u
 print code0 code1 code2 code3 done_v range_v
 .endc
 """
@@ -136,7 +136,7 @@ print code0 code1 code2 code3 done_v range_v
 def search(env, control=SEARCH_CONTROL, name="search", extra=""):
     """Run the trim search in the tester environment and return (code, range_err, log).
 
-    The search must end (done high) before 4.05 us. A search that ends with
+    The search must end (done high) before 4.45 us. A search that ends with
     range_err keeps the code held before it, which is returned with the flag.
     """
     text = deck(env, f"trim search at {env['corner']}", extra + "\nvrf rfsrc 0 {rf_dc}\n" + control, ["benches/tester.sp"])
@@ -155,8 +155,9 @@ vsup    vdd 0 {{vdd}}
 vten    ten  0 0
 vsel0   sel0 0 0
 vsel1   sel1 0 0
+vsink   hsink 0 0
 xdut    vdd 0 rf_in rf_out iref ten sel0 sel1 amux_out
-+       code_in0 code_in1 code_in2 code_in3 cmp phoda
++       code_in0 code_in1 code_in2 code_in3 cmp hsink phoda
 """
 
 

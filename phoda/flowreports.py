@@ -102,3 +102,50 @@ def worst_slack(sta_report):
             raise FlowReportError(f"{sta_report}: worst {kind} slack {found[0]} means no constrained path")
         slacks[kind] = value
     return min(slacks.values())
+
+
+# ----------------------------------------------------------------------------
+# Constraint checks
+# ----------------------------------------------------------------------------
+
+SETUP_WARNING = re.compile(r"Warning: There (?:is|are) (\d+) (.+)\.")
+SETUP_STATUS = re.compile(r"check_setup clean ([01])")
+
+
+def setup_warnings(check_report):
+    """Unconstrained endpoints and other findings of OpenSTA's check_setup.
+
+    The file holds check_setup -verbose, where each warning line gives a
+    count and is followed by the indented pins, clocks or loops it names,
+    and then the status line 'check_setup clean 0' or '... 1'. Returns the
+    number of unconstrained endpoints and the summed counts of every other
+    warning (unclocked registers, missing input delays, loops and so on).
+    """
+    lines = [line.rstrip() for line in read_text(check_report).splitlines() if line.strip()]
+    status = SETUP_STATUS.fullmatch(lines[-1]) if lines else None
+    if not status:
+        raise FlowReportError(f"{check_report}: no status line at the end, so check_setup did not finish")
+
+    unconstrained = 0
+    others = 0
+    warnings = 0
+    listed = None
+    for line in lines[:-1]:
+        if match := SETUP_WARNING.fullmatch(line):
+            if listed == 0:
+                raise FlowReportError(f"{check_report}: a warning names nothing before {line!r}")
+            if re.fullmatch(r"unconstrained endpoints?", match[2]):
+                unconstrained += int(match[1])
+            else:
+                others += int(match[1])
+            warnings += 1
+            listed = 0
+        elif line.startswith("  ") and listed is not None:
+            listed += 1
+        else:
+            raise FlowReportError(f"{check_report}: unexpected line {line.strip()!r}")
+    if listed == 0:
+        raise FlowReportError(f"{check_report}: the last warning names nothing")
+    if (status[1] == "1") != (warnings == 0):
+        raise FlowReportError(f"{check_report}: status clean {status[1]} with {warnings} warnings listed")
+    return unconstrained, others

@@ -14,7 +14,8 @@ module trim_sar (
     input  logic       cmp,
     output logic [3:0] code,
     output logic       done,
-    output logic       range_err
+    output logic       range_err,
+    output logic       half_sink
 );
 
     localparam logic [3:0] RESET_CODE = 4'b0111;
@@ -53,10 +54,12 @@ module trim_sar (
     // ------------------------------------------------------------------------
 
     logic       searching;
+    logic       end_check;
     logic [3:0] trial_bit;
     logic [1:0] settle_count;
     logic [3:0] saved_code;
     logic [3:0] decided;
+    logic       end_code_kept;
 
     // A trial code is set on edge 0 and decided on edge 4. The decision reads
     // cmp as the first synchroniser flop took it on edge 2, so the analog
@@ -64,32 +67,51 @@ module trim_sar (
     // Trial bit kept on cmp = 1 (replica below the reference), cleared on 0
     assign decided = cmp_settled ? code : (code & ~trial_bit);
 
+    // An end code gets one more trial. At 0000 the half step still adds to
+    // the reference and cmp = 1 keeps the code. At 1111 half_sink turns it
+    // into a sink, and cmp = 0 keeps the code (replica no more than half a
+    // step below the reference).
+    assign end_code_kept = half_sink ? !cmp_settled : cmp_settled;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code         <= RESET_CODE;
             done         <= 1'b0;
             range_err    <= 1'b0;
+            half_sink    <= 1'b0;
             searching    <= 1'b0;
+            end_check    <= 1'b0;
             trial_bit    <= 4'b0000;
             settle_count <= 2'd0;
             saved_code   <= RESET_CODE;
         end else if (searching) begin
+            // A start edge is ignored until the search and its end check stop
             if (!test_mode) begin
                 code      <= saved_code;
+                half_sink <= 1'b0;
                 searching <= 1'b0;
+                end_check <= 1'b0;
             end else if (settle_count != 2'd3) begin
                 settle_count <= settle_count + 2'd1;
+            end else if (end_check) begin
+                // Written as selects, so an unknown cmp shows on the outputs
+                code      <= end_code_kept ? code : saved_code;
+                range_err <= !end_code_kept;
+                done      <= 1'b1;
+                half_sink <= 1'b0;
+                searching <= 1'b0;
+                end_check <= 1'b0;
             end else if (!trial_bit[0]) begin
                 code         <= decided | (trial_bit >> 1);
                 trial_bit    <= trial_bit >> 1;
                 settle_count <= 2'd0;
+            end else if (decided == 4'b0000 || decided == 4'b1111) begin
+                code         <= decided;
+                half_sink    <= decided[3];
+                end_check    <= 1'b1;
+                settle_count <= 2'd0;
             end else begin
-                if (decided == 4'b0000 || decided == 4'b1111) begin
-                    code      <= saved_code;
-                    range_err <= 1'b1;
-                end else begin
-                    code <= decided;
-                end
+                code      <= decided;
                 done      <= 1'b1;
                 searching <= 1'b0;
             end
@@ -107,6 +129,7 @@ module trim_sar (
             // hold both for at least two rising edges, so the last edge stores
             // a settled value.
             code <= trim_in;
+            done <= 1'b0;
         end
     end
 

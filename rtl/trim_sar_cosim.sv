@@ -11,7 +11,7 @@
 //   din[3]    start        dout[3]   code[3]
 //   din[4]    trim_in[0]   dout[4]   done
 //   din[5]    trim_in[1]   dout[5]   range_err
-//   din[6]    trim_in[2]
+//   din[6]    trim_in[2]   dout[6]   half_sink
 //   din[7]    trim_in[3]
 //   din[8]    trim_load
 //   din[9]    cmp
@@ -22,7 +22,7 @@
 
 module trim_sar_cosim (
     input  wire [9:0] din,
-    output wire [5:0] dout
+    output wire [6:0] dout
 );
 
     trim_sar sar (
@@ -35,7 +35,8 @@ module trim_sar_cosim (
         .cmp       (din[9]),
         .code      (dout[3:0]),
         .done      (dout[4]),
-        .range_err (dout[5])
+        .range_err (dout[5]),
+        .half_sink (dout[6])
     );
 
 endmodule

@@ -8,14 +8,14 @@
 
 .subckt da_core vdd vss g1 g2 g3 d1 d2 d3
 + n1a n1b n2a n2b n3a n3b xa1 xb1 xa2 xb2 xa3 xb3 xa4 xb4
-+ iref code0 code1 code2 code3 test_en vb1 vb2 vcm nb_det nb_cmp
++ iref code0 code1 code2 code3 test_en vb1 vb2 vcm nb_det nb_cmp half_sink
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
 xref    vdd vss ibias bias_ref
 xmir    vdd vss ibias code0 code1 code2 code3 test_en vb1 vb2 vb4 vb2r vb4r
-+       iref vcm nb_det nb_cmp bias_mirror
++       iref vcm nb_det nb_cmp half_sink bias_mirror
 
 * ----------------------------------------------------------------------------
 * Gain cells

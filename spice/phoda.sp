@@ -9,7 +9,7 @@
 .include da_lines.sp
 
 .subckt phoda vdd vss rf_in rf_out iref test_en sel0 sel1 amux_out
-+ code_in0 code_in1 code_in2 code_in3 cmp
++ code_in0 code_in1 code_in2 code_in3 cmp half_sink_in
 
 * ----------------------------------------------------------------------------
 * Logic boundary
@@ -19,6 +19,7 @@ xbc1    code1   code_in1 vdd vss sg13g2_buf_2
 xbc2    code2   code_in2 vdd vss sg13g2_buf_2
 xbc3    code3   code_in3 vdd vss sg13g2_buf_2
 xbte    ten     test_en  vdd vss sg13g2_buf_2
+xbhs    hsink   half_sink_in vdd vss sg13g2_buf_2
 xbs0    s0      sel0     vdd vss sg13g2_buf_1
 xbs1    s1      sel1     vdd vss sg13g2_buf_1
 xbcmp   cmp     cmp_raw  vdd vss sg13g2_buf_2
@@ -28,7 +29,7 @@ xbcmp   cmp     cmp_raw  vdd vss sg13g2_buf_2
 * ----------------------------------------------------------------------------
 xcore   vdd vss g1 g2 g3 d1 d2 d3 n1a n1b n2a n2b n3a n3b
 +       xa1 xb1 xa2 xb2 xa3 xb3 xa4 xb4
-+       iref code0 code1 code2 code3 ten vb1 vb2 vcm nb_det nb_cmp da_core
++       iref code0 code1 code2 code3 ten vb1 vb2 vcm nb_det nb_cmp hsink da_core
 
 * ----------------------------------------------------------------------------
 * Cell inductors (Lm series peaking, Ln at the regulated node)

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from phoda.flowreports import FlowReportError, kit_drc_errors, route_violations, worst_slack  # noqa: E402
+from phoda.flowreports import FlowReportError, kit_drc_errors, route_violations, setup_warnings, worst_slack  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -109,3 +109,45 @@ def test_bad_timing_report_fails(case, reason):
 def test_missing_timing_report_fails(tmp_path):
     with pytest.raises(FlowReportError, match="missing"):
         worst_slack(tmp_path / "sta_fast.rpt")
+
+
+# ----------------------------------------------------------------------------
+# Constraint checks
+# ----------------------------------------------------------------------------
+
+def test_clean_check_setup_counts_zero():
+    assert setup_warnings(CASES / "flow_check_setup_clean.rpt") == (0, 0)
+
+
+def test_check_setup_warnings_are_counted():
+    # 2 unconstrained endpoints, then 1 input port, 3 register pins and 1 loop
+    assert setup_warnings(CASES / "flow_check_setup_some.rpt") == (2, 5)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("flow_check_setup_cut.rpt", "no status line"),
+    ("flow_check_setup_garbled.rpt", "unexpected line"),
+    ("flow_check_setup_status_clean.rpt", "status clean 1 with 1 warnings"),
+])
+def test_bad_check_setup_report_fails(case, reason):
+    with pytest.raises(FlowReportError, match=reason):
+        setup_warnings(CASES / case)
+
+
+def test_warning_without_names_fails(tmp_path):
+    report = tmp_path / "check_setup_slow.rpt"
+    report.write_text("Warning: There is 1 unconstrained endpoint.\ncheck_setup clean 0\n")
+    with pytest.raises(FlowReportError, match="names nothing"):
+        setup_warnings(report)
+
+
+def test_empty_check_setup_report_fails(tmp_path):
+    report = tmp_path / "check_setup_slow.rpt"
+    report.write_text("")
+    with pytest.raises(FlowReportError, match="no status line"):
+        setup_warnings(report)
+
+
+def test_missing_check_setup_report_fails(tmp_path):
+    with pytest.raises(FlowReportError, match="missing"):
+        setup_warnings(tmp_path / "check_setup_fast.rpt")

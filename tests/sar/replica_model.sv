@@ -9,27 +9,29 @@ module replica_model #(
 ) (
     input  logic [3:0] code,
     input  logic       test_en,
+    input  logic       half_sink,
     output logic       cmp
 );
 
-    localparam real FIXED_UNITS = 26.0;
+    `include "dac_units.svh"
 
     // ------------------------------------------------------------------------
     // Currents in DAC units
     // ------------------------------------------------------------------------
 
-    // The replica carries (26 + code) units times the process factor, plus
-    // the replica-to-cell mismatch offset. The half-step source comes from
-    // the DAC unit, so it follows the process factor, and test mode turns it
-    // on. The benches set these from outside through the hierarchy.
+    // The replica carries (FIXED_UNITS + code) units times the process
+    // factor, plus the replica-to-cell mismatch offset. The half-step source
+    // comes from the DAC unit, so it follows the process factor. Test mode
+    // turns it on, adding to the reference, and half_sink reverses it. The
+    // benches set these from outside through the hierarchy.
     real process   = 1.0;
     real offset    = 0.0;
-    real reference = 35.0;
+    real reference = REFERENCE;
     real settle_ns = 150.0;
 
-    wire below = $isunknown({code, test_en}) ? 1'bx
+    wire below = $isunknown({code, test_en, half_sink}) ? 1'bx
                : (FIXED_UNITS + code) * process + offset
-                 < reference + (test_en ? 0.5 * process : 0.0);
+                 < reference + (test_en ? (half_sink ? -0.5 : 0.5) * process : 0.0);
 
     // ------------------------------------------------------------------------
     // Comparator settling

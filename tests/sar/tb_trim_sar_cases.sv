@@ -6,14 +6,16 @@
 
 module tb_trim_sar_cases;
 
+    `include "dac_units.svh"
+
     localparam real PERIOD_NS       = 100.0;
-    localparam real FIXED_UNITS     = 26.0;
-    localparam real REFERENCE       = 35.0;
     localparam real CMP_DELAY_NS    = 150.0;
     localparam real SLOW_DELAY_NS   = 195.0;
+    localparam real LATE_CHANGE_NS  = 10.0;
     localparam int  MAX_CLOCKS      = 18;
+    localparam int  CHECK_CLOCKS    = 4;
     localparam int  WAIT_CLOCKS     = 40;
-    localparam int  WATCHDOG_US     = 2000;
+    localparam int  WATCHDOG_US     = 3000;
 
     // Mismatch draws, offsets in thousandths of a step at the replica's scale
     localparam int  SEED            = 20261222;
@@ -22,6 +24,10 @@ module tb_trim_sar_cases;
     localparam int  MISMATCH_LIMIT  = 450;
     localparam int  NEIGHBOUR_LOW   = 550;
     localparam int  NEIGHBOUR_HIGH  = 1450;
+
+    // End codes just inside and just outside half a step of the reference
+    localparam int  WINDOW_INSIDE   = 450;
+    localparam int  WINDOW_OUTSIDE  = 550;
 
     // ------------------------------------------------------------------------
     // Clock, stimulus and device
@@ -39,7 +45,8 @@ module tb_trim_sar_cases;
     wire  [3:0] code;
     wire        done;
     wire        range_err;
-    wire  [5:0] outputs = {code, done, range_err};
+    wire        half_sink;
+    wire  [6:0] outputs = {code, done, range_err, half_sink};
 
     always begin
         #(PERIOD_NS / 2);
@@ -56,7 +63,8 @@ module tb_trim_sar_cases;
         .cmp       (cmp),
         .code      (code),
         .done      (done),
-        .range_err (range_err)
+        .range_err (range_err),
+        .half_sink (half_sink)
     );
 
     // ------------------------------------------------------------------------
@@ -66,9 +74,10 @@ module tb_trim_sar_cases;
     // The model's output is unknown while it settles, so a decision on an
     // unsettled sample shows as a wrong or unknown code.
     replica_model #(.SETTLE_UNKNOWN(1'b1)) replica (
-        .code    (code),
-        .test_en (test_en),
-        .cmp     (model_cmp)
+        .code      (code),
+        .test_en   (test_en),
+        .half_sink (half_sink),
+        .cmp       (model_cmp)
     );
 
     logic cmp_forced = 1'b0;
@@ -91,6 +100,29 @@ module tb_trim_sar_cases;
         return $sformatf("%b", value);
     endfunction
 
+    function automatic string levels();
+        return $sformatf("code %b done %b range_err %b half_sink %b", code, done, range_err, half_sink);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // half_sink watch
+    // ------------------------------------------------------------------------
+
+    // half_sink may rise only while 1111 is on trial. The clocks it was high
+    // are counted from the last reset_dut.
+    int half_sink_clocks = 0;
+
+    always @(posedge clk) begin
+        #1;
+        if (half_sink === 1'b1) begin
+            half_sink_clocks++;
+            if (code !== 4'b1111)
+                fault($sformatf("half_sink high with code %s", bits(code)));
+        end else if (half_sink !== 1'b0 && rst_n === 1'b1) begin
+            fault("half_sink unknown");
+        end
+    end
+
     // ------------------------------------------------------------------------
     // Sequences
     // ------------------------------------------------------------------------
@@ -106,6 +138,7 @@ module tb_trim_sar_cases;
         cmp_forced    = 1'b0;
         set_model(1.0, 0.0, REFERENCE);
         replica.settle_ns = CMP_DELAY_NS;
+        half_sink_clocks  = 0;
         rst_n         = 1'b0;
         test_en       = 1'b0;
         start         = 1'b0;
@@ -188,11 +221,13 @@ module tb_trim_sar_cases;
         if (clocks == 0)
             fault("done never rose");
         else if ($isunknown(outputs))
-            fault($sformatf("unknown output: code %b done %b range_err %b", code, done, range_err));
+            fault($sformatf("unknown output: %s", levels()));
         else if (code !== expected)
             fault($sformatf("code %s, expected %s", bits(code), bits(expected)));
         else if (range_err !== out_of_range)
             fault($sformatf("range_err %b, expected %b", range_err, out_of_range));
+        else if (half_sink !== 1'b0)
+            fault("half_sink still high after done");
     endtask
 
     task automatic search_for(input int target);
@@ -203,14 +238,39 @@ module tb_trim_sar_cases;
         end_case($sformatf("search_code_%0d", target));
     endtask
 
-    // An end code as the target restores the held code and raises range_err
-    task automatic search_end_code(input int target, input logic [3:0] held);
+    // An end code is kept only if the replica lies within half a step of the
+    // reference, here offset by the given thousandths of a step. Otherwise
+    // the held code comes back with range_err. half_sink must be high for
+    // exactly the one trial of an end check at 1111.
+    task automatic search_end_code(input string name, input int target, input int offset_milli,
+                                   input bit in_window);
+        logic [3:0] held;
+        real        process;
+        int         clocks;
         begin_case();
         reset_dut();
+        held = target == 0 ? 4'b1001 : 4'b0110;
         load_code(held);
-        replica.process = scale_for(target);
-        check_search(held, 1'b1);
-        end_case($sformatf("search_code_%0d", target));
+        process = scale_for(target);
+        set_model(process, process * offset_milli / 1000.0, REFERENCE);
+        enter_test_mode();
+        run_search(clocks);
+        if (clocks == 0)
+            fault("done never rose");
+        else if (clocks > MAX_CLOCKS + CHECK_CLOCKS)
+            fault($sformatf("%0d clocks, at most %0d allowed", clocks, MAX_CLOCKS + CHECK_CLOCKS));
+        else if ($isunknown(outputs))
+            fault($sformatf("unknown output: %s", levels()));
+        else if (code !== (in_window ? target[3:0] : held))
+            fault($sformatf("code %s, expected %s", bits(code), bits(in_window ? target[3:0] : held)));
+        else if (range_err !== !in_window)
+            fault($sformatf("range_err %b, expected %b", range_err, !in_window));
+        else if (half_sink !== 1'b0)
+            fault("half_sink still high after done");
+        else if (half_sink_clocks != (target == 15 ? CHECK_CLOCKS : 0))
+            fault($sformatf("half_sink high for %0d clocks, expected %0d",
+                            half_sink_clocks, target == 15 ? CHECK_CLOCKS : 0));
+        end_case(name);
     endtask
 
     // Drawn case: target code, offset in steps at the replica's scale
@@ -258,6 +318,61 @@ module tb_trim_sar_cases;
         end_case($sformatf("abort_after_%0d", clocks_in));
     endtask
 
+    // cmp is driven to the wrong level from 10 ns after edge 2 of a trial,
+    // the edge whose sample decides, to 10 ns after edge 4, the deciding
+    // edge. Edge 0 of the first trial is found from the first change of code.
+    task automatic flip_after_sample(input int trials);
+        @(code);
+        repeat (trials) begin
+            repeat (2) @(posedge clk);
+            #(LATE_CHANGE_NS);
+            cmp_level  = !model_cmp;
+            cmp_forced = 1'b1;
+            repeat (2) @(posedge clk);
+            #(LATE_CHANGE_NS);
+            cmp_forced = 1'b0;
+        end
+    endtask
+
+    // start falls 6 clocks after it rose and rises again after rise_after
+    // clocks, inside the search. That edge is ignored, so the search must
+    // end as an undisturbed one and no second search may follow.
+    task automatic start_again(input string name, input int target, input int rise_after);
+        int undisturbed;
+        int clocks;
+        begin_case();
+        reset_dut();
+        replica.process = scale_for(target);
+        enter_test_mode();
+        run_search(undisturbed);
+
+        reset_dut();
+        replica.process = scale_for(target);
+        enter_test_mode();
+        fork
+            run_search(clocks);
+            begin
+                @(negedge clk);
+                repeat (6) @(negedge clk);
+                start = 1'b0;
+                repeat (rise_after - 6) @(negedge clk);
+                start = 1'b1;
+            end
+        join
+        if (undisturbed == 0 || clocks == 0)
+            fault("done never rose");
+        else if (clocks != undisturbed)
+            fault($sformatf("done after %0d clocks, %0d without the second edge", clocks, undisturbed));
+        else if (code !== target[3:0] || range_err !== 1'b0)
+            fault($sformatf("%s, expected code %s", levels(), bits(target[3:0])));
+        repeat (WAIT_CLOCKS) begin
+            @(negedge clk);
+            if (problem == "" && (code !== target[3:0] || done !== 1'b1))
+                fault($sformatf("%s after done, a second search ran", levels()));
+        end
+        end_case(name);
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
@@ -281,9 +396,9 @@ module tb_trim_sar_cases;
         cmp_level  = 1'bx;
         repeat (3) @(negedge clk);
         if ($isunknown(outputs))
-            fault($sformatf("unknown output in reset: code %b done %b range_err %b", code, done, range_err));
-        else if (code !== 4'b0111 || done !== 1'b0 || range_err !== 1'b0)
-            fault($sformatf("code %s done %b range_err %b in reset", bits(code), done, range_err));
+            fault($sformatf("unknown output in reset: %s", levels()));
+        else if (outputs !== 7'b0111_0_0_0)
+            fault($sformatf("%s in reset", levels()));
         test_en    = 1'b0;
         start      = 1'b0;
         trim_in    = 4'b0000;
@@ -293,9 +408,9 @@ module tb_trim_sar_cases;
         rst_n = 1'b1;
         repeat (5) @(negedge clk);
         if ($isunknown(outputs))
-            fault($sformatf("unknown output after reset: code %b done %b range_err %b", code, done, range_err));
-        else if (code !== 4'b0111 || done !== 1'b0 || range_err !== 1'b0)
-            fault($sformatf("code %s done %b range_err %b after reset", bits(code), done, range_err));
+            fault($sformatf("unknown output after reset: %s", levels()));
+        else if (outputs !== 7'b0111_0_0_0)
+            fault($sformatf("%s after reset", levels()));
         end_case("reset_value");
 
         // Host restore: reset, then trim_in held with trim_load over two edges
@@ -361,9 +476,15 @@ module tb_trim_sar_cases;
         for (target = 1; target <= 14; target++)
             search_for(target);
 
-        // The end codes as targets
-        search_end_code(0, 4'b1001);
-        search_end_code(15, 4'b0110);
+        // The end codes as targets, then just inside and outside the window
+        search_end_code("search_code_0", 0, 0, 1'b1);
+        search_end_code("search_code_15", 15, 0, 1'b1);
+        search_end_code("end_code_0_inside_high", 0, WINDOW_INSIDE, 1'b1);
+        search_end_code("end_code_0_inside_low", 0, -WINDOW_INSIDE, 1'b1);
+        search_end_code("end_code_0_outside_high", 0, WINDOW_OUTSIDE, 1'b0);
+        search_end_code("end_code_15_inside_low", 15, -WINDOW_INSIDE, 1'b1);
+        search_end_code("end_code_15_inside_high", 15, WINDOW_INSIDE, 1'b1);
+        search_end_code("end_code_15_outside_low", 15, -WINDOW_OUTSIDE, 1'b0);
 
         // Targets beyond the end codes, with the reset code held
         begin_case();
@@ -381,7 +502,7 @@ module tb_trim_sar_cases;
         // Reference on either side of the boundary between codes 7 and 8
         begin_case();
         reset_dut();
-        replica.reference = 33.51;
+        replica.reference = FIXED_UNITS + 7.51;
         enter_test_mode();
         run_search(clocks);
         if (code !== 4'b1000)
@@ -390,7 +511,7 @@ module tb_trim_sar_cases;
 
         begin_case();
         reset_dut();
-        replica.reference = 33.49;
+        replica.reference = FIXED_UNITS + 7.49;
         enter_test_mode();
         run_search(clocks);
         if (code !== 4'b0111)
@@ -428,6 +549,25 @@ module tb_trim_sar_cases;
         end
         end_case("slow_comparator");
 
+        // cmp turns wrong after the sampling edge of each trial, the end check
+        // included, and the decisions must still follow the samples
+        begin_case();
+        reset_dut();
+        replica.process = scale_for(10);
+        fork
+            check_search(4'd10, 1'b0);
+            flip_after_sample(4);
+        join
+        if (problem == "") begin
+            reset_dut();
+            replica.process = scale_for(15);
+            fork
+                check_search(4'd15, 1'b0);
+                flip_after_sample(5);
+            join
+        end
+        end_case("cmp_late_change");
+
         // Comparator stuck low, then stuck high: code restored, range_err
         begin_case();
         reset_dut();
@@ -459,10 +599,18 @@ module tb_trim_sar_cases;
             fault("range_err low");
         end_case("cmp_stuck_high");
 
+        // Reference off, so cmp stays low and the end check at 0000 fails
+        begin_case();
+        reset_dut();
+        load_code(4'b1100);
+        replica.reference = 0.0;
+        check_search(4'b1100, 1'b1);
+        end_case("reference_off");
+
         // A search after one that ended out of range clears range_err
         begin_case();
         reset_dut();
-        replica.process = scale_for(15);
+        replica.process = REFERENCE / (FIXED_UNITS + 19.0);
         check_search(4'b0111, 1'b1);
         replica.process = scale_for(6);
         if (problem == "")
@@ -498,6 +646,26 @@ module tb_trim_sar_cases;
         abort_after(7);
         abort_after(11);
         abort_after(16);
+
+        // A fall after 17 clocks reaches the end check at 1111 on its edge 1
+        begin_case();
+        reset_dut();
+        load_code(4'b0110);
+        replica.process = scale_for(15);
+        enter_test_mode();
+        @(negedge clk);
+        start = 1'b1;
+        repeat (17) @(negedge clk);
+        test_en = 1'b0;
+        repeat (WAIT_CLOCKS) @(negedge clk);
+        start = 1'b0;
+        if (half_sink_clocks == 0)
+            fault("no end check had begun");
+        else if (code !== 4'b0110)
+            fault($sformatf("code %s, expected the saved 0110", bits(code)));
+        else if (done !== 1'b0 || range_err !== 1'b0 || half_sink !== 1'b0)
+            fault($sformatf("%s after the abort", levels()));
+        end_case("abort_during_end_check");
 
         // A search after an abort
         begin_case();
@@ -563,6 +731,11 @@ module tb_trim_sar_cases;
             fault($sformatf("second search gave %s, expected 1011", bits(code)));
         end_case("second_search");
 
+        // A second start edge reaches the search at its edge 9, then the end
+        // check at 1111 at its edge 18
+        start_again("start_edge_in_search", 10, 9);
+        start_again("start_edge_in_end_check", 15, 18);
+
         // Host load after a search replaces the found code
         begin_case();
         reset_dut();
@@ -575,6 +748,23 @@ module tb_trim_sar_cases;
         if (code !== 4'b1011)
             fault($sformatf("code %s after the load, expected 1011", bits(code)));
         end_case("load_after_search");
+
+        // The same load lowers done, since the code is no longer the found one
+        begin_case();
+        reset_dut();
+        replica.process = scale_for(6);
+        check_search(4'd6, 1'b0);
+        @(negedge clk);
+        test_en = 1'b0;
+        repeat (3) @(negedge clk);
+        if (done !== 1'b1)
+            fault("done low before the load");
+        load_code(4'b0011);
+        if (problem == "" && done !== 1'b0)
+            fault("done still high after the load");
+        else if (code !== 4'b0011)
+            fault($sformatf("code %s after the load, expected 0011", bits(code)));
+        end_case("load_clears_done");
 
         // Duration, counted from the first edge that samples start high
         begin_case();

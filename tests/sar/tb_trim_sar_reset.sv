@@ -6,9 +6,9 @@
 
 module tb_trim_sar_reset;
 
+    `include "dac_units.svh"
+
     localparam real PERIOD_NS     = 100.0;
-    localparam real FIXED_UNITS   = 26.0;
-    localparam real REFERENCE     = 35.0;
     localparam int  WINDOW_CLOCKS = 200;
     localparam int  SEARCH_CLOCKS = 24;
     localparam int  SEED          = 20261223;
@@ -33,7 +33,8 @@ module tb_trim_sar_reset;
     wire  [3:0] code;
     wire        done;
     wire        range_err;
-    wire  [5:0] outputs = {code, done, range_err};
+    wire        half_sink;
+    wire  [6:0] outputs = {code, done, range_err, half_sink};
 
     always begin
         #(PERIOD_NS / 2);
@@ -51,13 +52,15 @@ module tb_trim_sar_reset;
         .cmp       (cmp),
         .code      (code),
         .done      (done),
-        .range_err (range_err)
+        .range_err (range_err),
+        .half_sink (half_sink)
     );
 
     replica_model #(.SETTLE_UNKNOWN(1'b0)) replica (
-        .code    (code),
-        .test_en (test_en),
-        .cmp     (model_cmp)
+        .code      (code),
+        .test_en   (test_en),
+        .half_sink (half_sink),
+        .cmp       (model_cmp)
     );
 
     assign cmp = cmp_scrambled ? cmp_noise : model_cmp;
@@ -77,8 +80,8 @@ module tb_trim_sar_reset;
     int         window_clocks;
     int         window_unknown;
     int         first_unknown_clock;
-    logic [5:0] first_unknown_value;
-    logic [5:0] first_sample;
+    logic [6:0] first_unknown_value;
+    logic [6:0] first_sample;
 
     always @(posedge clk) begin
         if (window) begin
@@ -102,8 +105,9 @@ module tb_trim_sar_reset;
 
     `include "case_book.svh"
 
-    function automatic string levels(input logic [5:0] value);
-        return $sformatf("code %b done %b range_err %b", value[5:2], value[1], value[0]);
+    function automatic string levels(input logic [6:0] value);
+        return $sformatf("code %b done %b range_err %b half_sink %b",
+                         value[6:3], value[2], value[1], value[0]);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -150,7 +154,7 @@ module tb_trim_sar_reset;
     endtask
 
     task automatic check_in_reset();
-        if (outputs !== 6'b0111_0_0)
+        if (outputs !== 7'b0111_0_0_0)
             fault($sformatf("%s while rst_n is low", levels(outputs)));
     endtask
 
@@ -190,7 +194,7 @@ module tb_trim_sar_reset;
         repeat (3) @(negedge clk);
         start = 1'b0;
 
-        replica.process = REFERENCE / (FIXED_UNITS + 15);
+        replica.process = REFERENCE / (FIXED_UNITS + 19);
         test_en = 1'b1;
         repeat (3) @(negedge clk);
         start = 1'b1;
@@ -209,7 +213,7 @@ module tb_trim_sar_reset;
     task automatic close_window(input string name, input bit check_first);
         wait (window_clocks >= WINDOW_CLOCKS);
         window = 1'b0;
-        if (check_first && first_sample !== 6'b0111_0_0)
+        if (check_first && first_sample !== 7'b0111_0_0_0)
             fault($sformatf("%s at the first edge after reset", levels(first_sample)));
         if (window_unknown != 0)
             fault($sformatf("%0d unknown output bits in %0d clocks, the first at clock %0d (%s)",
