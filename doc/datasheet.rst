@@ -45,7 +45,7 @@ The signal path and the test path are shown below.
                     |                              |               drives the M3 gate
                   choke -- vdd                  det_out
 
-    replica cell (4th copy, own Ln) -> iref pin <- tester reference, + half step
+    replica cell (4th copy, own Ln) -> iref pin <- tester reference, +- half step
     comparator(iref, vcm) -> trim_sar -> code[3:0] -> bias DAC -> vb1, vb2, vb4
     test mux (sel): det_out, det_in, vb2, xa of gc2 -> amux_out
 
@@ -65,27 +65,31 @@ following table. Section 5 gives each corner and the run behind it.
      - Source
    * - Average S21, 3.1 to 10.6 GHz
      - slow_hot
-     - 11.66 dB
+     - 11.65 dB
      - extracted core
    * - Flatness about the average
      - fast_cold
-     - 1.26 dB
+     - 1.30 dB
      - extracted core
    * - S11, S22 in band
      - fast, slow
      - -14.1, -12.8 dB
      - extracted core
    * - Bias current error after trim
-     - fast_cold
-     - 1.49 %
+     - fast
+     - 2.06 %
+     - extracted core
+   * - Same, 20 mismatch samples a corner
+     - fast
+     - 6.02 % (open)
      - extracted core
    * - Supply power (tt, 1.2 V, 27 C)
      - tt
-     - 40.13 mW
+     - 41.69 mW
      - extracted core
    * - IIP3 at 6 GHz
      - slow
-     - -0.5 dBm
+     - -0.53 dBm
      - model
 
 2. Ports
@@ -133,7 +137,7 @@ The ports of the IP are listed in the following table. The trim logic
      - reference current from the tester, 5.0 mA into the pin
    * - code[3:0], done, range_err
      - out
-     - trim code, end of search, search ended at 0000 or 1111
+     - trim code, end of search, part outside the trim window
 
 3. Operation
 ============
@@ -155,9 +159,14 @@ tries each bit from the MSB down and keeps it while the comparator reports
 the replica current below the reference (cmp = 1). A half-step current is
 added to iref during the search, so the search ends on the nearest code.
 Each bit takes four clocks, so a search at 10 MHz lasts 1.8 us, and done
-rises after the LSB. A fall of test_en during a search, or a search that
-ends at 0000 or 1111, restores the code held before it, and the latter
-raises range_err.
+rises after the LSB. A search that decides 0000 or 1111 makes one more
+comparison at that code, four clocks long: 0000 is kept when the replica
+is still below the reference plus half a step, and 1111 when it is at
+least the reference less half a step, for which the half-step source is
+reversed to sink. Such a search lasts 2.2 us. A part outside the window
+gets the code held before the search back, and range_err rises. A fall of
+test_en during a search also restores the held code. A start edge during a
+search is ignored, and a load through trim_in lowers done.
 
 The mux channels are given in the following table.
 
@@ -212,8 +221,8 @@ DC reads. The sequence, as the ``testmode`` and ``trim`` benches run it at
      - 2.05 us
      - start high, after 1 us for the half-step source to settle
    * - 5
-     - 4.05 us
-     - read done, code and range_err (the search ends within 18 clocks of
+     - 4.45 us
+     - read done, code and range_err (the search ends within 22 clocks of
        start). Reject the part on range_err.
    * - 6
      - after done
@@ -241,17 +250,17 @@ needs at least 1 us after a switch of the mux or the tone.
 =============================
 
 The figures in this section are printed by ``signoff run
-signoff/phoda.toml`` in the work tree of commit 2832851 on 2026-12-22
-(run A). Every bench of the whole circuit simulates the gain cells and the
+signoff/phoda.toml`` in the clean-clone CI run of the commit named in the
+README, section 2.4 (run A). Every bench of the whole circuit simulates the gain cells and the
 bias mirror from their drawn layouts, extracted by Magic with the parallel
 fingers merged, and the other blocks from their schematics. The model
 figures come from the behavioural model fitted in the same run (section 6).
-The plots come from ``make plots`` at commit a63a6bf on 2026-12-22 (run
-B), which runs ``sparam`` and ``trim`` again at the five corners on the
-same circuit and gives the same figures. Each plot names its run folder and
+The plots come from ``make plots`` on 2026-12-22 in the work tree of the
+same design (run B), which runs ``sparam`` and ``trim`` again at the five
+corners and gives the same figures. Each plot names its run folder and
 commit.
 Each S21 figure uses the code that the search found at its corner (7 at tt,
-12 at slow, 14 at slow_hot, 4 at fast, 1 at fast_cold).
+11 at slow, 12 at slow_hot, 4 at fast, 3 at fast_cold).
 
 The corners are given in the following table.
 
@@ -309,25 +318,25 @@ They come from two AC runs with 50 ohm ports (``sparam``, extracted core).
      - fast_cold
    * - Average S21, 3.1 to 10.6 GHz (dB)
      - >= 10
-     - 13.99
-     - 14.68
-     - 11.66
-     - 12.73
-     - 15.24
+     - 14.04
+     - 14.77
+     - 11.65
+     - 12.51
+     - 15.52
    * - Flatness, largest abs(S21 - average) (dB)
      - <= 1.5
-     - 0.66
-     - 0.73
+     - 0.67
+     - 0.72
      - 0.97
-     - 0.88
-     - 1.26
+     - 0.85
+     - 1.30
    * - Largest S11 in band (dB)
      - <= -7
-     - -16.8
-     - -20.3
+     - -16.9
+     - -20.4
      - -20.0
      - -14.1
-     - -14.5
+     - -14.6
    * - Largest S22 in band (dB)
      - <= -7
      - -13.8
@@ -337,25 +346,25 @@ They come from two AC runs with 50 ohm ports (``sparam``, extracted core).
      - -13.9
    * - Least Rollett K, 0.1 to 20 GHz
      - > 1
-     - 10.8
-     - 9.5
-     - 13.4
-     - 13.1
-     - 10.5
+     - 10.7
+     - 9.4
+     - 13.5
+     - 13.6
+     - 10.1
    * - Largest abs(Delta), 0.1 to 20 GHz
      - < 1
      - 0.971
      - 0.965
      - 0.965
-     - 0.977
-     - 0.977
+     - 0.976
+     - 0.976
    * - Gain at 6 GHz, whole circuit after the search (dB)
      - >= 10
-     - 13.72
-     - 14.37
-     - 11.51
-     - 12.45
-     - 14.84
+     - 13.77
+     - 14.45
+     - 11.49
+     - 12.24
+     - 15.11
 
 The last row comes from the whole-circuit transient of ``testmode``, with
 the trim logic acting during the search and the tone applied at the found
@@ -384,22 +393,30 @@ following table (``trim``, worst of the three cells).
      - fast_cold
    * - Error after trim (%)
      - <= 5
-     - 0.09
-     - 0.39
-     - 0.82
-     - 0.25
-     - 1.49
+     - 0.51
+     - 1.61
+     - 0.53
+     - 2.06
+     - 1.43
    * - Error at the reset code 0111 (%)
      - printed
-     - 0.09
-     - 11.87
-     - 15.25
-     - 8.86
-     - 17.98
+     - 0.50
+     - 11.43
+     - 14.77
+     - 9.47
+     - 18.62
 
-With the 20 mismatch samples of the locked seeds at tt the worst error after
-trim is 4.71 %, and the error at the reset code spans 0.97 to 7.75 %. The
-trim errors by corner are shown below (``make plots``, run B).
+The DAC gives I_u (18 + code), and the window covers the mean plus or
+minus three sigma of the untrimmed current at every corner. With the 20
+mismatch samples of the locked seeds at each corner no search ends with
+range_err, and the worst errors after trim are 3.85, 5.39, 4.47, 6.02 and
+5.07 % at tt, slow, slow_hot, fast and fast_cold, so 3 of the 100 samples
+end outside 5 % and the row stays open (section 11). The error at the
+reset code spans 0.58 to 25.42 % over the samples. The M1 current, which
+the trim does not measure, ends 0.32, 2.54, 0.06, 5.08 and 0.44 % from its
+design value of 5.6 mA at the five corners, and up to 11.46 % (fast) in the
+samples. The trim errors by corner are shown below (``make plots``, run
+B).
 
 .. image:: trim_corners.png
    :width: 80%
@@ -424,10 +441,10 @@ The gain read by the detectors is given in the following table
    * - Read against AC S21 at 6 GHz (dB)
      - <= 2.5
      - 0.00
-     - 0.32
+     - 0.33
      - 0.25
-     - 0.35
-     - 0.21
+     - 0.36
+     - 0.20
    * - Rise of det_in (mV)
      - printed
      - 0.72
@@ -437,11 +454,11 @@ The gain read by the detectors is given in the following table
      - 0.65
    * - Rise of det_out (mV)
      - printed
-     - 1.19
-     - 1.49
+     - 1.21
+     - 1.52
      - 0.79
-     - 0.84
-     - 1.33
+     - 0.80
+     - 1.41
 
 The read error at tt is zero by construction, because C_cal comes from that
 corner.
@@ -449,7 +466,7 @@ corner.
 5.4 Power, stability and start-up
 ---------------------------------
 
-The supply power in normal mode at tt, 1.2 V and 27 C is 40.13 mW against
+The supply power in normal mode at tt, 1.2 V and 27 C is 41.69 mW against
 a limit of 43 mW (``power``). The further rows are given in the following
 table.
 
@@ -488,13 +505,13 @@ table.
    * - M2 margin above VDSsat (mV)
      - printed
      - 283
-     - 113
-     - 131
-     - 453
-     - 431
+     - 111
+     - 132
+     - 458
+     - 427
 
 The phase margin reads 180 deg because the booster loop gain stays below
-unity at every frequency (``rgc_loop``). The booster adds 0.12 to 0.17 dB
+unity at every frequency (``rgc_loop``). The booster adds 0.11 to 0.17 dB
 of S21 at 10.6 GHz against its input AC-grounded.
 
 5.5 Noise
@@ -517,11 +534,11 @@ given in the following table (``sparam``, stretch row, no limit binds).
      - fast_cold
    * - Largest noise figure, 3.1 to 10.6 GHz (dB)
      - <= 5.5
-     - 5.47
-     - 5.13
+     - 5.46
+     - 5.12
      - 5.80
-     - 5.99
-     - 5.44
+     - 6.03
+     - 5.39
 
 5.6 Linearity
 -------------
@@ -544,24 +561,25 @@ figures are given in the following table (``model``, tones at 5.95 and
      - fast_cold
    * - IIP3 at 6 GHz (dBm)
      - >= -12
-     - 1.66
-     - -0.50
-     - 1.48
-     - 2.39
-     - 1.24
+     - 1.67
+     - -0.53
+     - 1.50
+     - 2.36
+     - 1.30
    * - Input 1 dB compression at 6 GHz (dBm)
      - printed
-     - -7.13
-     - -9.14
-     - -7.30
-     - -6.41
-     - -7.51
+     - -7.12
+     - -9.16
+     - -7.28
+     - -6.44
+     - -7.45
 
 The model takes the cell's third-order term from DC sweeps of its two
 stages and does not model the swing limit of the drain line, so the
 compression point is that of the cells' transconductance. At tt the same
 tones on the transistor amplifier (``make linearity``, 2026-12-22,
-extracted core) give an IIP3 of -1.04 dBm and an input 1 dB compression
+extracted core, run on the full build's mirror, whose M1 carried 1% less
+current) give an IIP3 of -1.04 dBm and an input 1 dB compression
 point of -9.72 dBm, 2.7 and 2.6 dB below the model's figures. The model's
 linearity figures are therefore optimistic by about that much.
 
@@ -621,14 +639,14 @@ given in the following table (``model``, run A).
      - 0.10
      - 0.12
      - 0.09
-     - 0.07
+     - 0.06
    * - Average S21 of the model (dB)
      - >= 10
-     - 13.98
-     - 14.67
-     - 11.65
-     - 12.73
-     - 15.24
+     - 14.04
+     - 14.76
+     - 11.64
+     - 12.51
+     - 15.52
 
 6.3 Touchstone files
 --------------------
@@ -645,7 +663,7 @@ the repository.
 
 A part is trimmed once near 27 C and then runs on that code. ``make
 drift`` runs the search at tt (code 0111) and holds the code at the other
-corners (2026-12-21, extracted core). The results are given in the
+corners (2026-12-22, extracted core). The results are given in the
 following table.
 
 .. list-table::
@@ -659,22 +677,22 @@ following table.
      - fast
      - fast_cold
    * - Worst cell current error (%)
-     - +0.18
-     - -11.6
-     - -15.0
-     - +9.1
-     - +18.2
+     - +0.74
+     - -11.2
+     - -14.5
+     - +9.7
+     - +18.9
    * - Average S21 (dB)
-     - 13.99
-     - 13.73
-     - 10.49
-     - 13.49
-     - 16.93
+     - 14.04
+     - 13.78
+     - 10.54
+     - 13.54
+     - 16.98
    * - Flatness (dB)
-     - 0.66
+     - 0.67
      - 0.84
-     - 1.14
-     - 1.00
+     - 1.13
+     - 1.01
      - 1.53
 
 The current follows the reference and the mirror over process and
@@ -685,11 +703,12 @@ each corner.
 8. Untrimmed spread
 ===================
 
-At the reset code 0111 the cell current is +0.09, -11.87, -15.25, +8.86 and
-+17.98 % off target at tt, slow, slow_hot, fast and fast_cold (``trim``,
-run A). Codes 1 to 14 correct -18.5 % to +24.5 % with rounding. The
+At the reset code 0111 the cell current is +0.50, -11.43, -14.77, +9.47 and
++18.62 % off target at tt, slow, slow_hot, fast and fast_cold (``trim``,
+run A). Codes 0001 and 1110 correct about -21 % to +24 % at every corner,
+which ``trim`` measures at each corner by loading both codes. The
 recorded runs at the crossings of the ranges (``make crossings``,
-2026-12-21, extracted core) are given in the following table.
+2026-12-22, extracted core) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -698,14 +717,14 @@ recorded runs at the crossings of the ranges (``make crossings``,
    * - Crossing
      - Result
    * - fast MOS, 85 C, 1.08 V
-     - average S21 12.23 dB, every row met
+     - average S21 12.13 dB, trim 1.91 %, every row met
    * - slow MOS, fast passives
-     - flatness 1.27 dB, trim 3.26 %, every row met
+     - flatness 1.28 dB, trim 2.64 %, every row met
    * - fast MOS, slow passives
-     - reference 34.4 uA, untrimmed 13.47 %, every row met
+     - reference 34.4 uA, untrimmed 13.01 %, trim 1.86 %, every row met
 
-With the 20 mismatch samples at slow and at slow_hot (``make
-trim-mismatch``), 11 of 40 searches end outside 5 % (section 11).
+With the 20 mismatch samples at every corner no search ends with
+range_err, and 3 of 100 end outside 5 % (section 11).
 
 9. Drawn core
 =============
@@ -726,7 +745,7 @@ following table.
      - 113.0 x 59.3 um
      - Gm at 10.6 GHz at least 60.9 mS
    * - bias_mirror
-     - 153.5 x 99.3 um
+     - 156.0 x 127.1 um
      - DAC unit current 1.98 to 2.30 uA
 
 .. image:: gain_cell_layout.png
@@ -739,17 +758,20 @@ following table.
 ==============
 
 ``trim_sar`` is the only logic of the IP. It holds the code register, the
-search state and two-flop synchronisers on test_en, start and cmp, 24
-registers in all, clocked by the tester. The search timing is given in
+search state, the end-code check and two-flop synchronisers on test_en,
+start and cmp, 26 registers in all, clocked by the tester. The search timing is given in
 section 3.2. The block is timed against the tester clock of 10 MHz. The
 tester must change its inputs 5 to 30 ns after a rising edge of clk and
 strobe code, done and range_err at least 30 ns ahead of the next edge. cmp
-has no phase to clk, so only its wire is bounded (10 ns).
+has no phase to clk, so only its wire is bounded (10 ns). The flow counts
+unconstrained endpoints and check_setup warnings as violations.
 
 The logic is checked by a self-checking testbench in Icarus around a model
-of the replica current against the code (every code as a target, both end
-codes, mismatch offsets from a fixed seed, abort by test_en, host restore
-with and without clk, start held through reset) and by a reset bench that
+of the replica current against the code (every code as a target, end
+codes inside and outside the window, mismatch offsets from a fixed seed,
+abort by test_en, a start during a search, a comparator that changes
+between sampling and deciding, host restore with and without clk, start
+held through reset) and by a reset bench that
 counts unknown outputs at every clock for 200 clocks after rst_n rises. It
 is taken through the kit's stock OpenROAD flow by ``flow/flow.sh``, with
 the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 %
@@ -762,21 +784,21 @@ derate. The figures are given in the following table (run A).
    * - Figure
      - Limit
      - Value
-   * - Failed checks of the testbench (86 cases)
+   * - Failed checks of the testbench (98 cases)
      - 0
      - 0
    * - Unknown output bits after reset (5 sequences)
      - 0
      - 0
-   * - Routing and DRC violations of the routed block
+   * - Routing, DRC, unconstrained-endpoint and check_setup violations
      - 0
      - 0
    * - Worst setup or hold slack at slow
      - >= 0 ns
-     - 0.379 ns
+     - 0.402 ns
    * - Worst setup or hold slack at fast
      - >= 0 ns
-     - 0.129 ns
+     - 0.138 ns
    * - Die and core
      - printed
      - 150 x 150 um, 100 x 100 um core
@@ -784,8 +806,8 @@ derate. The figures are given in the following table (run A).
 The slacks come from OpenSTA on the routed block, one corner a session with
 that corner's Liberty alone and parasitics extracted by OpenRCX from the
 routing. The platform gives one typical RC corner, which is scaled by
-+11 % at slow and -11 % at fast. Both worst slacks are hold slacks, and the
-worst setup slack is 9.7 ns.
++11 % at slow and -11 % at fast. Each figure is the worst of setup and hold
+at its corner.
 
 11. Open items
 ==============
@@ -799,17 +821,19 @@ best figure.
 
    * - Item
      - Best figure and reason
-   * - Trim with mismatch at slow and slow_hot
-     - ``make trim-mismatch`` (2026-12-21, extracted core): 11 of 40
-       searches end outside 5 %, worst 20.9 % at slow_hot. The corner spread and about 3.5 % of random
-       spread in the shared bias chain do not fit the 4-bit window. A mirror
-       whose ratio does not move with the MOS corner is needed. Three
-       attempts are recorded in the design notes (2.6 and 2.7).
+   * - Trim with mismatch at five corners
+     - Run A (extracted core): 3 of 100 samples end outside 5 %, worst 6.02 %
+       at fast, 5.39 % at slow and 5.07 % at fast_cold. The budget of half
+       a step, 2.5 sigma of the cell-to-replica mismatch and the comparison
+       error is met only at slow_hot. It needs copy devices at their diodes'
+       drain voltages, so that a finer step fits, or more M2 area, and a
+       faster comparison near a code boundary at -40 C. Three attempts are
+       recorded in the design notes (2.13 and 2.15).
    * - Noise figure (stretch)
-     - 5.99 dB at fast against 5.5 dB, and 5.80 dB at slow_hot (run A,
+     - 6.03 dB at fast against 5.5 dB, and 5.80 dB at slow_hot (run A,
        extracted core, estimate from .noise). It gates nothing.
    * - Booster gain
-     - 0.12 to 0.17 dB at 10.6 GHz against the 1.5 dB of the plan (run A,
+     - 0.11 to 0.17 dB at 10.6 GHz against the 1.5 dB of the plan (run A,
        extracted core). The design notes (1.10) give the reason at 1.08 V.
    * - Variable-gain mode
      - not part of this design.

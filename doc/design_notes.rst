@@ -467,26 +467,26 @@ table (extracted leaves).
      - fast
      - fast_cold
    * - Worst cell current error (%)
-     - +0.18
-     - -11.6
-     - -15.0
-     - +9.1
-     - +18.2
+     - +0.74
+     - -11.2
+     - -14.5
+     - +9.7
+     - +18.9
    * - Average S21 (dB)
-     - 13.99
-     - 13.73
-     - 10.49
-     - 13.49
-     - 16.93
+     - 14.04
+     - 13.78
+     - 10.54
+     - 13.54
+     - 16.98
    * - Flatness (dB)
-     - 0.66
+     - 0.67
      - 0.84
-     - 1.14
-     - 1.00
+     - 1.13
+     - 1.01
      - 1.53
 
 A part trimmed once holds the average S21 above 10 dB over the range, and
-its flatness exceeds 1.5 dB only at fast_cold, where its current is 18% high.
+its flatness exceeds 1.5 dB only at fast_cold, where its current is 19% high.
 
 
 2.9 Gate-bias diodes of separate fingers
@@ -564,6 +564,9 @@ The narrowest margins are 0.7 points at slow_hot and 1.1 points at
 fast_cold, so the window is set by these two corners. No search of the
 100 samples ended with range_err. An offset of 20 units (scratch runs)
 left fast_cold short by 1.8 points, and 18 units centre the two corners.
+At the three crossings of ``make crossings`` (extracted core) the
+untrimmed error is 5.2 to 13.0%, the search ends within 1.9 to 2.6%, and
+every row holds.
 
 2.11 End codes and the half-step sink
 -------------------------------------
