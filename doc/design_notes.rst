@@ -776,12 +776,30 @@ replica.
 
 The search keeps a bit while the replica is up to 0.9 to 1.8% above the
 reference plus the half step, so it ends up to half a step high near a
-boundary. Each trial's currents settle within 100 ns (2.12), but the iref
-node does not reach vcm within the trial when the current difference is
-small. A resistor of 2 kohm from iref to vcm, which would hold the node near
-vcm, stopped the transient from advancing after test mode was entered (over
-100 s of CPU for 1.6 us), and it was taken out. This stays open with the
-accuracy row (2.13).
+boundary. Three effects were found in scratch transients at slow.
+
+- The iref node alone settles with a time constant of about 130 ns, and it
+  starts each trial from about vdd + 0.1 V or from 0.55 to 0.7 V.
+- After a trial that left iref above vdd, where MPHO runs reversed, the
+  gate of MPHO is kicked by 10 to 20 mV and recovers with a time constant
+  near 100 ns even with the wider gate switch of 2.12, because the diode MPH
+  drives 12 pF. At the sample the half step is then 20 to 30 uA too large
+  (0.4 to 0.6%). 200 pF on that gate (an experiment, not a design) put the
+  10/11 and 11/12 boundaries within 0.3% of their static values.
+- The 9/10 boundary stayed more than 0.3% off in every variant. Its deciding
+  trial follows one in which the replica was in triode.
+
+A resistor of 2 kohm from iref to vcm, which would hold the node near vcm,
+stopped the transient from advancing after test mode was entered (over
+100 s of CPU for 1.6 us). Connected in normal mode it holds iref at vcm, so
+the replica's regulated node sits near 0.92 V, and when test mode starts
+that node rises above vdd while the time step falls to 10 ps. Switched in by
+test_en the resistor runs normally, but with a stiff copy of vcm (an
+experiment with a controlled source) it moved the boundaries by less than
+0.3%. The resistor was taken out, and this stays open with the accuracy row
+(2.13). A clamp that holds iref below about vcm + 50 mV in test mode with
+less than 2.5 uA of leakage at balance, together with a stiffer gate for
+MPHO, is the next step.
 
 3. Test circuits
 ================
@@ -1056,6 +1074,15 @@ two for M2 and three for M3.
 The DAC leg fault patched only the schematic, and once the benches
 simulated the extracted mirror the patch no longer reached them. It now
 patches the schematic and the layout script alike and rebuilds both.
+
+With the new window and the end-code check the fault as it stood (the
+bit-3 leg drawn with 4 units in place of 8) was no longer caught by the
+trim row: slow_hot ended on 1111 within 2.5%, which the check accepts, and
+no corner failed (``signoff run``, faults). A leg of 4 units in place of 8
+is a slip that the window now absorbs, so the fault now draws the bit-3 leg
+with the 2 units of the bit-1 leg, as if copied from it. The search then
+cannot reach slow or slow_hot, ends with range_err and the reset code, and
+the trim row fails there by 11.4 and 14.8%.
 
 6. Behavioural model
 ====================

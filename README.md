@@ -47,7 +47,7 @@ the whole circuit, with the rest on the schematic. signoff labels these rows
 "on the schematic" because the configuration is of kind models, which
 includes the extracted leaves as netlists. The model rows come from the
 behavioural gain cell fitted in the same run. The table was printed by
-`signoff run signoff/phoda.toml` in the clean-clone CI run of @@COMMIT@@
+`signoff run signoff/phoda.toml` in the clean-clone CI run of commit 67c0375
 (section 2.4), with the detector calibration of section 2.3. The verdict
 was SIGNOFF OPEN, because the trim with mismatch stays open (section 2.2).
 Each S21 row uses the code found by the trim search at its own corner (7 at
@@ -180,11 +180,30 @@ nothing. The CPU time of each bench at each corner in the clean-clone CI
 run is given in the following table (seconds, the range over the 20
 samples where a row samples).
 
-@@CPU@@
+| Bench | tt | slow | slow_hot | fast | fast_cold |
+|---|---|---|---|---|---|
+| `flow` | 144 |  |  |  |  |
+| `model` | 30 | 32 | 31 | 29 | 29 |
+| `power` | 26 |  |  |  |  |
+| `rgc_loop` | 12 | 12 | 12 | 12 | 14 |
+| `sparam` | 35 | 38 | 37 | 36 | 36 |
+| `startup` | 3 | 3 | 3 | 3 | 3 |
+| `testmode` | 126 | 146 | 127 | 139 | 136 |
+| `trim` | 40 / 28 to 43 (20) | 41 / 27 to 34 (20) | 41 / 27 to 45 (20) | 36 / 30 to 43 (20) | 35 / 31 to 37 (20) |
 
-The clean-clone run of `.ci/run` (@@COMMIT@@, empty HOME, CI=true) on this
-machine with 8 cores took @@WALL@@ of wall time, including the package
-step, the build, the layout, the unit tests and the three sign-off runs.
+The trim cell gives the run at the corner, then the range over its 20
+mismatch samples. The `logic` bench runs Icarus and prints no cpu_s. The
+benches above took 4776 s of CPU in all (80 minutes), and no bench came
+near 5 minutes at any corner. The planted faults took 122 s of wall time
+on top.
+
+The clean-clone run of `.ci/run` (commit 67c0375, empty HOME, CI=true) on this
+machine with 8 cores took 14 min 51 s of wall time, including the package
+step, the build, the layout, the 380 unit tests and the three sign-off runs.
+The drawn leaves ended SIGNOFF PASS and phoda SIGNOFF OPEN, with the four
+planted faults caught, and its figures equal those of the work tree. A
+scratch simulation shared the machine for the first three minutes of the
+run.
 
 ## 3. Use
 
