@@ -829,6 +829,12 @@ best figure.
        drain voltages, so that a finer step fits, or more M2 area, and a
        faster comparison near a code boundary at -40 C. Three attempts are
        recorded in the design notes (2.13 and 2.15).
+   * - Trial settling at -40 C
+     - ``make boundary`` at slow (2026-12-22, extracted core): near a code
+       boundary the search keeps a bit while the replica is up to 0.9 to
+       1.8 % above the reference plus the half step, so it can end up to
+       half a step high. The iref node and the gate of the half-step source
+       recover too slowly after a trial (design notes 2.15).
    * - Noise figure (stretch)
      - 6.03 dB at fast against 5.5 dB, and 5.80 dB at slow_hot (run A,
        extracted core, estimate from .noise). It gates nothing.

@@ -590,11 +590,12 @@ cells 4.8% high, two codes above the static comparison (``trim``, mirror
 schematic). The half-step source MPHO (1440/1 um) runs in weak inversion so
 that it holds its current with 0.14 V across it, and every swing of the
 iref node between about 0.35 and 1.35 V coupled through its gate-drain
-capacitance into its gate. That gate was fed through a 1/0.13 um
-transmission gate, so it recovered with a time constant of about 100 ns, and
-the half step read up to 385 uA in place of 95 uA during a trial. The gate
-switch (MTH and MTHP) is now 8/0.13 um, and the same search ends on code 11
-(1.6%). The figures come from a transient of ``trim`` at slow with the
+capacitance into its gate, which MPH drives through a transmission gate
+into about 12 pF, and MPHO carried 240 to 320 uA in place of 95 uA during the trials that
+followed one with iref above vdd, where it had conducted in reverse. The gate
+switch (MTH and MTHP) was 1/0.13 um and is now 8/0.13 um, and the same
+search ends on code 11 (1.6%). The gate still recovers with a time constant
+near 100 ns (2.15). The figures come from a transient of ``trim`` at slow with the
 replica, half-step and iref currents saved.
 
 2.13 Accuracy after trim with mismatch

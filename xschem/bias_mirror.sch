@@ -50,7 +50,7 @@ T {MNDT diode as the detector sinks} 450 680 0 0 0.2 0.2 {}
 T {MNCP diode as the comparator tail unit} 850 680 0 0 0.2 0.2 {}
 T {MNH 8 units, 16 uA, settles ihalf within 0.5 us of test_en} 50 1280 0 0 0.2 0.2 {}
 T {MPH diode, 144 / 25 gives half a cell unit} 50 1080 0 0 0.2 0.2 {}
-T {MTH, MTHP gate switch, wide so that MPHO's gate recovers within 30 ns of a drain swing} 450 1280 0 0 0.2 0.2 {}
+T {MTH, MTHP gate switch, wide to keep its resistance out of MPHO's gate recovery} 450 1280 0 0 0.2 0.2 {}
 T {MUH holds MPHO off outside test mode and while sinking} 850 1080 0 0 0.2 0.2 {}
 T {MPHO half step, weak inversion so it holds down to 0.14 V across it} 1250 1080 0 0 0.2 0.2 {}
 T {vb2 to the replica in test mode} 50 1780 0 0 0.2 0.2 {}

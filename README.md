@@ -128,7 +128,9 @@ The row with mismatch stays open in `signoff/pending`, with 3 of its 100
 samples between 5.07 and 6.02 %. Its budget of half a step, 2.5 sigma of
 the cell-to-replica mismatch and the comparison error is met only at
 slow_hot, and the design notes (2.13 and 2.15) record three attempts and
-what a closed budget needs.
+what a closed budget needs. Near a code boundary a trial does not settle
+within its two clock periods at -40 C (`make boundary`, section 2.4), which
+stays open as well.
 
 ### 2.3 Drawn leaves
 
