@@ -47,7 +47,7 @@ the whole circuit, with the rest on the schematic. signoff labels these rows
 "on the schematic" because the configuration is of kind models, which
 includes the extracted leaves as netlists. The model rows come from the
 behavioural gain cell fitted in the same run. The table was printed by
-`signoff run signoff/phoda.toml` in the clean-clone CI run of commit 67c0375
+`signoff run signoff/phoda.toml` in the clean-clone CI run of commit c762a4f
 (section 2.4), with the detector calibration of section 2.3. The verdict
 was SIGNOFF OPEN, because the trim with mismatch stays open (section 2.2).
 Each S21 row uses the code found by the trim search at its own corner (7 at
@@ -184,28 +184,28 @@ samples where a row samples).
 
 | Bench | tt | slow | slow_hot | fast | fast_cold |
 |---|---|---|---|---|---|
-| `flow` | 144 |  |  |  |  |
-| `model` | 30 | 32 | 31 | 29 | 29 |
-| `power` | 26 |  |  |  |  |
-| `rgc_loop` | 12 | 12 | 12 | 12 | 14 |
-| `sparam` | 35 | 38 | 37 | 36 | 36 |
-| `startup` | 3 | 3 | 3 | 3 | 3 |
-| `testmode` | 126 | 146 | 127 | 139 | 136 |
-| `trim` | 40 / 28 to 43 (20) | 41 / 27 to 34 (20) | 41 / 27 to 45 (20) | 36 / 30 to 43 (20) | 35 / 31 to 37 (20) |
+| `flow` | 158 |  |  |  |  |
+| `model` | 39 | 33 | 35 | 31 | 32 |
+| `power` | 29 |  |  |  |  |
+| `rgc_loop` | 12 | 13 | 13 | 13 | 15 |
+| `sparam` | 39 | 34 | 33 | 31 | 33 |
+| `startup` | 3 | 4 | 4 | 3 | 3 |
+| `testmode` | 144 | 159 | 144 | 158 | 149 |
+| `trim` | 39 / 31 to 47 (20) | 39 / 32 to 47 (20) | 34 / 27 to 42 (20) | 37 / 34 to 52 (20) | 38 / 31 to 48 (20) |
 
 The trim cell gives the run at the corner, then the range over its 20
 mismatch samples. The `logic` bench runs Icarus and prints no cpu_s. The
-benches above took 4776 s of CPU in all (80 minutes), and no bench came
-near 5 minutes at any corner. The planted faults took 122 s of wall time
+benches above took 5301 s of CPU in all (88 minutes), and no bench came
+near 5 minutes at any corner. The planted faults took 142 s of wall time
 on top.
 
-The clean-clone run of `.ci/run` (commit 67c0375, empty HOME, CI=true) on this
-machine with 8 cores took 14 min 51 s of wall time, including the package
+The clean-clone run of `.ci/run` (commit c762a4f, empty HOME, CI=true) on this
+machine with 8 cores took 15 min 43 s of wall time, including the package
 step, the build, the layout, the 380 unit tests and the three sign-off runs.
 The drawn leaves ended SIGNOFF PASS and phoda SIGNOFF OPEN, with the four
-planted faults caught, and its figures equal those of the work tree. A
-scratch simulation shared the machine for the first three minutes of the
-run.
+planted faults caught, and its figures equal those of the work tree. An
+earlier clean-clone run of the same design (commit 67c0375) took 14 min
+51 s and gave the same figures.
 
 ## 3. Use
 
