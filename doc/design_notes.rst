@@ -1085,6 +1085,21 @@ with the 2 units of the bit-1 leg, as if copied from it. The search then
 cannot reach slow or slow_hot, ends with range_err and the reset code, and
 the trim row fails there by 11.4 and 14.8%.
 
+5.5 Redrawn mirror
+------------------
+
+The PMOS copies share gate and source, so they are drawn as rows of fingers
+whose drain stripes are dealt to the copies in pairs mirrored through the
+array centre. Odd finger counts need single fingers, which only a break in
+the diffusion gives. A break whose gates were all dummies shorted the gate
+bar to vdd in the first try (LVS lost the dac net), so the centre row now
+breaks only where a single finger of MPD or MO2 stands. Widening MTH and
+MTHP to four fingers left the router no room for the src_off vertical in
+the crowded switch row, and both now stand at the ends of their rows. Both
+failures were seen in ``signoff extract signoff/bias_mirror.toml`` and in
+Magic's log, and ``signoff run signoff/bias_mirror.toml`` ends SIGNOFF
+PASS after the fixes.
+
 6. Behavioural model
 ====================
 

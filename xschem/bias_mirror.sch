@@ -271,9 +271,9 @@ C {devices/lab_pin.sym} 1600 930 0 0 {name=l164 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1900 700 0 0 {name=CCM model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 670 0 0 {name=l165 lab=vcm}
 C {devices/lab_pin.sym} 1900 730 0 0 {name=l166 lab=vss}
-T {half_sink inverter} 2050 1040 0 0 0.2 0.2 {}
-T {src_off = test_en nand not half_sink} 2450 1040 0 0 0.2 0.2 {}
-T {snk_on = test_en and half_sink} 2050 1540 0 0 0.2 0.2 {}
+T {half_sink inverter, 1u/0.5u at L 0.13 as the test-mode switches, static logic only} 2050 1040 0 0 0.2 0.2 {}
+T {src_off = test_en nand not half_sink, same minimum logic sizes} 2450 1040 0 0 0.2 0.2 {}
+T {snk_on = test_en and half_sink, same minimum logic sizes} 2050 1540 0 0 0.2 0.2 {}
 T {MSK half-step sink, 47 units at the switch drain level give half a cell unit} 2850 1780 0 0 0.2 0.2 {}
 T {MSKW switch, a finger a unit as in the DAC} 2850 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MHSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
