@@ -188,7 +188,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 # is searched. It writes rppd without EXTBlock, which is added afterwards.
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $@ build/layout/$*_gate_feed.txt
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	@! grep -n 'Error parsing' build/layout/$*.log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "$@: not written"; exit 1; }
@@ -219,9 +219,17 @@ MERGE_bias_mirror := --groups vb1=2 --groups vb2=4
 build: extract
 extract: $(LAYOUTS:%=build/extracted/%_merged.spice)
 
-build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/merge_fingers.py
-	signoff extract signoff/$*.toml $*
+# The gain cell's RF devices keep the kit's pre_layout=1 and get the
+# resistance of their drawn gate feed, which the layout script writes. Its
+# configuration is judged on that view, so the view is left out of the first
+# extraction.
+VIEW_gain_cell = $(PYTHON) layout/gate_feed.py build/layout/gain_cell_gate_feed.txt $@.tmp
+EXTRACT_gain_cell := -D view=
+
+build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/merge_fingers.py layout/gate_feed.py
+	signoff extract $(EXTRACT_$*) signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py $(MERGE_$*) build/extracted/$*.spice build/xschem/$*.spice > $@.tmp
+	$(VIEW_$*)
 	mv $@.tmp $@
 
 # Figure of the drawn mirror for the documents

@@ -46,9 +46,9 @@ Rhs      hss   hsink 50
 XRg1     vb1   g1    vss rppd w=1e-6 l=38e-6 m=1 b=0
 XRg2     vb2   g2    vss rppd w=1e-6 l=38e-6 m=1 b=0
 XRg4     vb4   g4    vss rppd w=1e-6 l=38e-6 m=1 b=0
-XM1      d1    g1    vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=27 rfmode=1
+XM1      d1    g1    vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=25 rfmode=1
 XM2      d2    g2    vss vss sg13_lv_nmos w=6.5u l=0.13u ng=1 m=16 rfmode=1
-XM4      d4    g4    vss vss sg13_lv_nmos w=12u  l=0.13u ng=6
+XM4      d4    g4    vss vss sg13_lv_nmos w=32u  l=0.13u ng=16
 Vd1      d1    0     0.9
 Vd2      d2    0     0.45
 Vd4      d4    0     1.0

@@ -40,6 +40,13 @@ xln4    xa4 xb4 ind_q10 l=0.21n
 riref   iref 0 1meg
 
 .control
+* RF devices of the gain cell; a deck that breaks the rule prints no figure
+let rf_ok = `python3 $ROOT/phoda/rfdevices.py cells.spice`
+if rf_ok = 0
+  echo rf_devices: the gain cell breaks the RF-device rule
+  quit
+end
+
 ac lin 200 0.1e9 20e9
 let gm = mag(-i(vdrain)/v(g1))*1000
 meas ac gm_3g1_ms find gm at=3.1e9

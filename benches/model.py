@@ -249,7 +249,7 @@ def compression(env, amplifier, levels=SWEEP_DBM):
 
 def main():
     env = benchkit.environment()
-    print_gain_cell_check(env["netlist"].read_text())
+    print_gain_cell_check(env["netlist"])
 
     code, range_err, _ = benchkit.search(env)
     print(f"code = {code}")

@@ -7,6 +7,13 @@
 vrf     rfsrc 0 {rf_dc}
 
 .control
+* RF devices of the gain cell; a deck that breaks the rule prints no figure
+let rf_ok = `python3 $ROOT/phoda/rfdevices.py cells.spice`
+if rf_ok = 0
+  echo rf_devices: the gain cell breaks the RF-device rule
+  quit
+end
+
 tran 0.5n 5.3u 0 2n
 let p_ip = -v(vdd)*i(vsup)
 meas tran p_avg avg p_ip from=4.9u to=5.3u

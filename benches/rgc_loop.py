@@ -95,6 +95,7 @@ def main():
 
     margins = []
     peaks = []
+    count = 0
     for code in CODES:
         for cell, (freq, gain) in measure(env, code, phoda_text).items():
             found = loop.crossings(freq, gain)
@@ -103,12 +104,19 @@ def main():
             peak_db = 20 * np.log10(abs(gain[peak]))
             margins.append(margin)
             peaks.append(peak_db)
-            where = ", ".join(f"{frequency / 1e9:.4g} GHz ({value:.1f} deg)" for frequency, value in found) or "none"
+            count += len(found)
             print(f"cell {cell} code {code}: peak |T| {peak_db:.2f} dB at {freq[peak] / 1e9:.4g} GHz, "
-                  f"phase {np.degrees(np.angle(gain[peak])):.1f} deg; crossings {where}")
+                  f"phase {np.degrees(np.angle(gain[peak])):.1f} deg")
+            for frequency, value in found:
+                print(f"cell {cell} code {code}: unity crossing at {frequency / 1e9:.4g} GHz, "
+                      f"phase margin {value:.1f} deg")
+            if not found:
+                print(f"cell {cell} code {code}: no unity crossing from 10 MHz to 100 GHz, "
+                      f"so the phase margin is reported as 180 deg and says nothing of damping")
             print(f"pm_deg_c{cell}_code{code} = {margin:.4g}")
 
     print(f"pm_deg = {min(margins):.4g}")
+    print(f"loop_crossings = {count}")
     print(f"loop_gain_max_db = {max(peaks):.4g}")
     return 0
 

@@ -10,7 +10,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from phoda import benchkit, rf                      # noqa: E402
-from phoda.rfdevices import NetlistError, check_gain_cell  # noqa: E402
 from phoda.spicedata import read_wrdata             # noqa: E402
 
 CELLS = (1, 2, 3)
@@ -34,6 +33,15 @@ ac {sweep}
 wrdata {stem}_reverse.txt v(rf_in) v(rf_out)
 alterparam a1=1
 alterparam a2=0
+"""
+
+BAND = "lin 76 3.1e9 10.6e9"
+
+# The optimistic view of the extracted cell drops the kit's layout estimate,
+# which Magic's extraction does not replace. It gates nothing.
+OPTIMISTIC = """
+alterparam gain_cell rf_pre_layout=0
+reset
 """
 
 NOISE = """
@@ -72,14 +80,17 @@ def measured_net(folder, stem):
                               reverse["v(rf_in)"], reverse["v(rf_out)"])
 
 
-def print_gain_cell_check(cells):
-    """Print the RF devices and the view of gain_cell. Raises when a device lacks its RF settings."""
-    try:
-        rf_devices, extracted = check_gain_cell(cells)
-    except NetlistError as error:
-        raise benchkit.BenchError(f"gain_cell: {error}") from error
+def print_gain_cell_check(netlist):
+    """Print the RF devices, the view of gain_cell and its gate feeds. Raises when a device breaks the rule."""
+    checked = benchkit.check_rf_devices(netlist)
+    if checked is None:
+        raise benchkit.BenchError("no gain_cell in the cell netlist")
+    rf_devices, extracted, feeds = checked
     print(f"rf_devices = {rf_devices}")
     print(f"gain_cell_extracted = {int(extracted)}")
+    for net, ohms in sorted(feeds.items()):
+        print(f"gate_feed_ohm_{net} = {ohms:.4g}")
+    return extracted
 
 
 def headroom_lines():
@@ -94,14 +105,16 @@ def headroom_lines():
 def main():
     env = benchkit.environment()
     cells = env["netlist"].read_text()
-    print_gain_cell_check(cells)
+    extracted = print_gain_cell_check(env["netlist"])
 
     code, range_err, _ = benchkit.search(env)
     print(f"code = {code}")
     print(f"range_error = {int(range_err)}")
 
-    body = benchkit.normal_mode(code, env["vdd"]) + PORTS + control(
-        "op\n", headroom_lines(), TWO_PORT.format(sweep="lin 200 0.1e9 20e9", stem="sparam"), NOISE)
+    runs = ["op\n", headroom_lines(), TWO_PORT.format(sweep="lin 200 0.1e9 20e9", stem="sparam"), NOISE]
+    if extracted:
+        runs += [OPTIMISTIC, TWO_PORT.format(sweep=BAND, stem="optimistic")]
+    body = benchkit.normal_mode(code, env["vdd"]) + PORTS + control(*runs)
     text = benchkit.deck(env, f"S-parameters at {env['corner']}, code {code}", body, ["spice/phoda.sp"])
     log = benchkit.run(env, "sparam_ac", text)
     headroom = benchkit.values(log, [f"m2_headroom_mv_{cell}" for cell in CELLS])
@@ -116,10 +129,15 @@ def main():
     for frequency, name in ((3.1e9, "s21_3g1_db"), (6e9, "s21_6g_db"), (10.6e9, "s21_10g6_db")):
         figures[name] = rf.s21_db_at(net, frequency)
 
+    if extracted:
+        optimistic = rf.band_figures(measured_net(env["dir"], "optimistic"))
+        figures["s21_avg_optimistic_db"] = optimistic["s21_avg_db"]
+        figures["s21_flat_optimistic_db"] = optimistic["s21_flat_db"]
+
     off_env = dict(env, netlist=env["dir"] / "cells_booster_off.spice")
     off_env["netlist"].write_text(booster_grounded(cells))
     body = benchkit.normal_mode(code, env["vdd"]) + PORTS + control(
-        TWO_PORT.format(sweep="lin 76 3.1e9 10.6e9", stem="booster_off"))
+        TWO_PORT.format(sweep=BAND, stem="booster_off"))
     text = benchkit.deck(off_env, f"S21 with the booster input AC-grounded at {env['corner']}", body, ["spice/phoda.sp"])
     benchkit.run(off_env, "sparam_booster_off", text)
     off = measured_net(env["dir"], "booster_off")

@@ -15,6 +15,13 @@ vrf     rfsrc 0 {rf_dc}
 .param t_reach = 5.3u
 
 .control
+* RF devices of the gain cell; a deck that breaks the rule prints no figure
+let rf_ok = `python3 $ROOT/phoda/rfdevices.py cells.spice`
+if rf_ok = 0
+  echo rf_devices: the gain cell breaks the RF-device rule
+  quit
+end
+
 save v(code_in0) v(code_in1) v(code_in2) v(code_in3) v(done) v(range_err) v(half_sink)
 +    v(xdut.cmp_raw) v(vdd) i(l.xdut.xlines.xld0.lcore) i(l.xdut.xlines.xld1.lcore)
 +    i(l.xdut.xlines.xld2.lcore) i(l.xdut.xlines.xld3.lcore)
@@ -63,7 +70,7 @@ meas tran hi3 find v(code_in3) at=6.5u
 
 * Errors against the 5 mA target of the stack and the M1 design current
 let target = 5m
-let target_m1 = 5.6m
+let target_m1 = 5.2m
 let untrim = vector(3)
 let untrim[0] = abs(iu1 - target)/target*100
 let untrim[1] = abs(iu2 - target)/target*100

@@ -55,14 +55,16 @@ scratch sweeps of the amplifier in ngspice, on the schematic.
 1.4 Booster loop gain
 ---------------------
 
-Once RL4 is cut for headroom (section 2.1), the loop gain of the booster
-(gm4 RL4) is about 0.8, so the regulated cascode gives little boost at RF.
-The lower load is kept because the S-parameter runs (``sparam``, on the
-schematic) showed slightly more gain with it. ``rgc_loop`` finds the loop
-gain below unity at every frequency from 10 MHz to 100 GHz (at most -6.1 dB,
-at slow), so the phase margin figure is 180 deg and says nothing about
-damping. Section 1.10 gives the reason at 1.08 V and what the booster adds
-in the redesigned cell.
+The booster M4 is a common-source stage whose load RL4 sets the M3 gate, so
+the drop I4 RL4 comes straight out of the M2 margin at slow. Its loop gain
+is gm4 RL4 = (gm4 / I4) I4 RL4, which at a given drop does not depend on the
+size of M4. With the 20 to 30 mV that the margin leaves and gm4 / I4 near
+10 /V at the mirror's current density, the loop gain stays near 0.2.
+``rgc_loop`` finds it below unity at every frequency from 10 MHz to 100 GHz
+at codes 0000 and 1111 (at most -12.6 dB, at slow), prints that no unity
+crossing exists (loop_crossings = 0), and reports 180 deg, which says
+nothing about damping. Section 1.10 gives what the booster adds all the
+same.
 
 
 1.5 Flatness attempts
@@ -322,30 +324,60 @@ form the amplifier gave 12.93 dB average and 1.76 dB flatness at tt (scratch
 runs, schematic), which shows how much of the missed flatness came from the
 model form.
 
-1.10 What the booster adds at 1.08 V
-------------------------------------
+1.10 What the booster adds
+--------------------------
 
-With M4's gate held at its DC level and AC-grounded (``sparam`` prints
-booster_gain_10g6_db), the booster adds 0.11 to 0.17 dB at 10.6 GHz over the
-five corners (``signoff run``, extracted leaves). It cannot add the 1.5 dB
-that was asked for at 1.08 V, for two reasons.
+The first booster shared the M3 gate with CG3 (1 pF) and RG3 (20 ohm), which
+held that node near 15 ohm in band, so M4 at 0.27 mA added 0.10 to 0.17 dB
+at 10.6 GHz. CG3 and RG3 are gone, and the M3 gate now carries only RL4,
+M4's drain and the stopper RST. With M4's gate AC-grounded at its DC level
+(``sparam`` prints booster_gain_10g6_db) the M3 gate then follows the M3
+source through Cgs3 and loses gain at the top of the band, which the
+working booster more than restores. The booster was sized in five steps,
+each run at the five corners in ``sparam`` and at tt in ``power`` on the
+extracted cell with pre_layout=1 and 1 ohm gate feeds (scratch runs,
+before the cell was redrawn). The figures are given in the following
+table.
 
-- The loop gain is gm4 RL4 times the follower gain of M3. The booster load
-  sets the M3 gate, so its drop I4 RL4 comes straight out of the M2 margin,
-  which is 107 mV at slow with a 10 mV drop. Even in weak inversion
-  gm4 RL4 = I4 RL4 / (n UT) is at most about 2 for a 60 mV drop, and the
-  pole of RL4 with the M3 gate (about 0.3 pF) must stay above 10.6 GHz,
-  which limits RL4 to about 50 ohm and needs 40 mS of gm4 for a loop gain
-  of 2, about 4 mA in each cell.
-- Even an ideal booster can only remove the pole of the M3 source. With
-  gm3 = 46 mS and about 0.3 pF at xa, that pole costs about 0.7 dB at
-  10.6 GHz (an estimate from the schematic operating point), so the most
-  that any booster could add is below 1.5 dB.
+.. list-table::
+   :header-rows: 1
+   :widths: 46 22 16 16
 
-The booster is kept as the topology asks. It holds the M3 gate 10 mV below
-vdd at a cost of 0.3 mA for each cell, and its AC-coupled input lets the
-gate sit there without a DC path from xa. ``rgc_loop`` measures its loop
-gain at codes 0000 and 1111 at every corner.
+   * - Cell
+     - Booster at 10.6 GHz (dB)
+     - M2 margin at slow (mV)
+     - Typical power (mW)
+   * - No CG3 and RG3, M4 6 fingers, RL4 rppd 40 ohm
+     - 0.32 (fast) to 0.65
+     - 111
+     - 41.7
+   * - M4 16 fingers, RL4 rppd 40 ohm
+     - 0.82 (fast) to 1.63
+     - 93
+     - 43.1
+   * - As above, RL4 rppd 27 ohm, Ln 0.45 nH
+     - 0.85 (fast) to 1.61
+     - 101
+     - 41.8
+   * - RL4 rsil 4 x 20 um
+     - 1.10 (fast_cold) to 1.57
+     - 101
+     - 41.8
+   * - RL4 rsil 3 x 17.2 um, M3 40 fingers, outside parts chosen again
+     - 1.13 (fast) to 1.84
+     - 107
+     - 41.9
+
+The fast corners set the booster and the cold ones the margin. rppd is
+lowest at fast (bcs, 85 C), so the drop that slow allows leaves least load
+there. rsil rises by 3100 ppm/K, so its value at fast is about 40% above the
+value that gives the same drop at slow, and the booster at fast rose from
+0.85 to 1.10 dB at the same margin. Four more M3 fingers lower VGS3 by about
+6 mV at slow, which pays for a longer RL4. More M4 current was tried as
+well (20 and 24 fingers with M3 at 40 and rppd loads of 31 and 27 ohm): at
+the same drop it gave no more than 0.79 dB at fast, as gm4 RL4 =
+(gm4 / I4) I4 RL4 predicts, and it broke the power budget. The power for M4
+comes from M1, which went from 27 to 25 fingers (section 2.14).
 
 
 2. Bias and trim
@@ -702,7 +734,7 @@ The budget is met only at slow_hot, and the row stays in
 
 The supply current of every branch in normal mode at tt, 1.2 V, 27 C and
 code 0111 is given in the following table (DC operating point of the whole
-circuit, extracted leaves, scratch run).
+circuit, extracted leaves with the redrawn gain cell, scratch run).
 
 .. list-table::
    :header-rows: 1
@@ -712,14 +744,14 @@ circuit, extracted leaves, scratch run).
      - Each (mA)
      - Total (mA)
    * - M2 and M3 stack, the cell bias current
-     - 5.04
-     - 15.11
-   * - M1
-     - 5.63
-     - 16.89
-   * - Booster M4
-     - 0.27
-     - 0.80
+     - 5.02
+     - 15.06
+   * - M1 (25 fingers)
+     - 5.25
+     - 15.76
+   * - Booster M4 (16 fingers)
+     - 0.70
+     - 2.11
    * - MO2 into the four MV2 fingers
      -
      - 1.34
@@ -732,23 +764,24 @@ circuit, extracted leaves, scratch run).
    * - MO4 into MV4
      -
      - 0.03
-   * - Half-step diode MPH, sense mirror
+   * - Half-step diode MPH
      -
-     - 0.05
-   * - Reference, vcm divider, detectors, logic buffers
+     - 0.02
+   * - Reference
      -
-     - 0.23
+     - 0.20
+   * - vcm divider, detectors, logic buffers, sense mirror
+     -
+     - 0.07
    * - Total
      -
-     - 34.92 (41.9 mW)
+     - 35.06 (42.07 mW)
 
-The diodes of separate fingers added 1.2 mA (1.45 mW) to the full build's
-1.03 mA of mirror current, and MO1 was cut from 107 to 104 fingers to hold M1
-at 5.6 mA. That leaves 0.5 mW below the 42.4 mW budget. A booster that needs
-about 1.7 mW more must take it from M1, which carries 48% of the supply
-current: 5.1 mA in each M1 would free 1.9 mW at a cost of about 0.4 dB of
-gm1, or from a lower current density in MV1. The M2 margin above VDSsat at
-slow and slow_hot is printed by ``sparam`` (m2_headroom_mv).
+The booster took 1.31 mA more than the first build's 0.80 mA, and M1 went
+from 27 to 25 fingers, which freed 1.27 mA. The ``power`` row, which averages a normal-mode transient at
+the found code, reads 41.86 mW at tt, within the 42.4 mW budget. The M2
+margin above VDSsat at slow and slow_hot is a row of its own (m2_margin of
+``sparam``).
 
 2.15 Trial settling at -40 C
 ----------------------------
@@ -1099,6 +1132,77 @@ the crowded switch row, and both now stand at the ends of their rows. Both
 failures were seen in ``signoff extract signoff/bias_mirror.toml`` and in
 Magic's log, and ``signoff run signoff/bias_mirror.toml`` ends SIGNOFF
 PASS after the fixes.
+
+5.6 Extracted view of the RF devices
+------------------------------------
+
+The extracted M1, M2 and M3 were first simulated with pre_layout=0, which
+the kit meant for an extractor that adds the contact-to-gate and overlap
+capacitance back. Magic's capacitance rules hold neither, so those gates
+were 15 to 31 fF light, and as copies with m the devices also lacked the
+resistance of their shared gate bars. With pre_layout=1 and a 1 ohm feed
+the old cell and its outside parts read 9.64 dB of average S21 and 1.91 dB
+of flatness at slow_hot and 1.52 dB of flatness at slow (``sparam``,
+scratch runs), against 11.65 and 0.72 dB in the view signed off before.
+
+``make extract`` now writes the realistic view (``layout/gate_feed.py``).
+Each RF device keeps pre_layout=1 through the subcircuit parameter
+rf_pre_layout, and each RF gate net is split by a resistor that carries the
+drawn feed's resistance. The layout script computes that resistance from
+what it draws (section 5.7) and writes it beside the GDS. Every bench runs
+this view and fails when an extracted RF device lacks rfmode=1 or
+pre_layout=1 or is reached without its feed: the command benches through
+their start-up check and the plain decks through a check of their own
+netlist, after which they print no figure. ``sparam`` also sets
+rf_pre_layout=0 in its own ngspice run and prints the average S21 and
+flatness of that optimistic view, which gate nothing.
+
+
+5.8 Leaf Gm row on the realistic view
+-------------------------------------
+
+The drawn cell's own row asks for at least 60.9 mS of Gm at 10.6 GHz, 80%
+of the first schematic's 76.1 mS, with Lm at 1.62 nH in its bench. It was
+met only on the pre_layout=0 view (96.1 mS at tt). On the realistic view
+the redrawn cell gives 58.0, 62.6, 42.7, 49.2 and 67.4 mS at tt, slow,
+slow_hot, fast and fast_cold (``signoff run signoff/gain_cell.toml``), so
+the row misses at tt, slow_hot and fast.
+The bench now copies the present mirror (MV1 of two and MV2 of four
+fingers), and its M1 carries 5.29 mA at tt against 5.24 mA in the
+amplifier. The attempts are given in the following table (Gm at 10.6 GHz,
+mS, realistic view).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Cell and bench
+     - tt
+     - slow_hot
+   * - First redraw, CN1 140 fF
+     - 50.8
+     - 38.7
+   * - First redraw, CN1 190 fF
+     - 50.9
+     - 38.3
+   * - First redraw, M1 back at 27 fingers (1.3 mW more)
+     - 54.2
+     - 40.5
+   * - First redraw, Lm of the bench at 1.4 nH, the best of 1.0, 1.17, 1.4
+       and 1.62 nH
+     - 57.1
+     -
+   * - Wiring cut from 378 to 284 fF, CN1 245 fF, RL1 82 ohm (the design)
+     - 58.0
+     - 42.7
+
+The kit's pre_layout=1 estimate alone costs about 25 mS at slow_hot (65.2
+against 38.7 mS for the cell with CN1 at 140 fF, with the drawn feeds in
+both cases), and closing the gap
+would take about 60% more Gm at 10.6 GHz, far beyond the power budget. The
+row keeps its bound and stands in ``signoff/pending``. The amplifier rows
+that the cell serves are met on the same view.
+
 
 6. Behavioural model
 ====================

@@ -387,10 +387,13 @@ where they exist.
        0.15 and CG3 with RG3 loads the M3 gate node to 15 ohm at 10.6 GHz,
        so the booster adds 0.10 to 0.17 dB.
      - High
-     - Later work: the booster without the M3-gate shunt, with enough M4
-       current to add at least 1.0 dB at 10.6 GHz. Not built yet.
-     - Later work. Today ``sparam`` prints booster_gain_10g6_db at every
-       corner, and ``rgc_loop`` its loop.
+     - CG3 and RG3 were removed. M4 has 16 fingers at 0.72 mA, paid for by
+       two fewer M1 fingers, and RL4 is an rsil load whose value rises
+       toward fast, where the booster is weakest. Four more M3 fingers
+       leave room for its drop at slow (design notes 1.4, 1.10 and 2.14).
+     - booster_share (at least 1.0 dB at 10.6 GHz) and m2_margin (at
+       least 100 mV at slow and slow_hot) of ``sparam``, ``rgc_loop``
+       (loop_crossings and the phase margin at every corner) and ``power``.
    * - 24
      - **A search that ends on an end code is flagged though the part is
        in range.** With 20 samples 8 searches at slow_hot and 4 at
@@ -420,14 +423,27 @@ where they exist.
      - **The extracted cell is simulated at the optimistic end of its
        parasitics** (pre_layout=0, no gate-bar resistance).
      - High
-     - Later work: pre_layout=1 and the drawn gate feed's resistance in
-       every bench.
-     - Later work. Not built yet.
+     - The extracted M1, M2 and M3 keep pre_layout=1, and each RF gate is
+       reached through the resistance of its drawn feed, which the layout
+       script computes from its geometry. Every bench fails on an extracted
+       RF device without rfmode=1, pre_layout=1 or its feed, and the
+       outside parts were chosen again on this view (design notes 1.11 and
+       5.6).
+     - Every locked row on the extracted core at five corners, the
+       gate_feed_ohm figures and the optimistic figures
+       (s21_avg_optimistic_db, s21_flat_optimistic_db) of ``sparam``, and
+       unit tests of the check and of the view.
    * - 28
      - **The drawn cell's DC wires run far above current density.**
      - High
-     - Later work: the gain cell redrawn for its currents.
-     - Later work. Not built yet.
+     - The gain cell was redrawn: every DC wire within the kit's limits at
+       125 C, vss and vdd on TopMetal1 along the cell edge with pins at both
+       ends, M3 strapped, every RF gate bar fed from both ends, the pins on
+       the cell edge and a substrate ring (design notes 5.7).
+     - The wire table of design notes 5.7, DRC and LVS of
+       ``signoff run signoff/gain_cell.toml``, and the rows on its
+       extraction. The leaf's own Gm row misses on the realistic view and
+       is listed in ``signoff/pending``.
    * - 29
      - **The model's IIP3 is 2.7 dB optimistic.**
      - Medium

@@ -32,14 +32,33 @@ def environment():
     missing = [name for name in wanted if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    check_rf_devices(netlist)
     return {
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "netlist": netlist,
         "corner": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temp": float(os.environ["SIGNOFF_TEMP"]),
     }
+
+
+def check_rf_devices(netlist):
+    """Fail a bench whose gain cell breaks the RF-device rule; return (count, extracted, feeds) or None."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cell netlist unreadable: {error}") from error
+    if not re.search(r"(?im)^\.subckt\s+gain_cell\b", text):
+        return None
+
+    # Imported here, because the deck's CPU call runs this file without the package
+    from phoda.rfdevices import NetlistError, check_gain_cell
+    try:
+        return check_gain_cell(text)
+    except NetlistError as error:
+        raise BenchError(f"gain_cell: {error}") from error
 
 
 # ----------------------------------------------------------------------------

@@ -1,8 +1,9 @@
 * ============================================================================
 * da_lines.sp           gate and drain lines with terminations and taps
 * ============================================================================
-* Both lines are lumped 50 ohm T-section ladders, padded with cap_cmim so that
-* L C is equal on both. The forward waves run from gc1 to gc3, so rf_out is
+* Both lines are lumped 50 ohm T-section ladders. The gate line is padded
+* with cap_cmim so that its L C equals the drain line's, whose capacitance
+* is the M3 drains alone. The forward waves run from gc1 to gc3, so rf_out is
 * taken at the gc3 end and the drain line is fed and terminated at gc1. The
 * transistor amplifier and the model's amplifier share this subcircuit.
 
@@ -12,13 +13,13 @@
 * Gate line, vb1 fed at its termination
 * ----------------------------------------------------------------------------
 xcin    rf_in g0  cap_cmim w=57.7u l=57.7u m=1   $ 5 pF DC block, 10 ohm at 3.1 GHz
-xlg0    g0  g1    ind_q10 l=0.385n   $ half section
-xlg1    g1  g2    ind_q10 l=0.77n   $ 50 ohm with the M1 load and pad
-xlg2    g2  g3    ind_q10 l=0.77n
-xlg3    g3  gt    ind_q10 l=0.385n
-xpg1    g1  vss   cap_cmim w=8.0u l=8.0u m=1   $ 96 fF pad, matches the gate delay to the drain line's
-xpg2    g2  vss   cap_cmim w=8.0u l=8.0u m=1
-xpg3    g3  vss   cap_cmim w=8.0u l=8.0u m=1
+xlg0    g0  g1    ind_q10 l=0.543n   $ half section
+xlg1    g1  g2    ind_q10 l=1.086n   $ 50 ohm with the M1 load and pad
+xlg2    g2  g3    ind_q10 l=1.086n
+xlg3    g3  gt    ind_q10 l=0.543n
+xpg1    g1  vss   cap_cmim w=7.86u l=7.86u m=1   $ 94 fF pad, matches the gate delay to the drain line's
+xpg2    g2  vss   cap_cmim w=7.86u l=7.86u m=1
+xpg3    g3  vss   cap_cmim w=7.86u l=7.86u m=1
 xrgt    gt  gtc   vss rppd w=20u l=3.6u m=1 b=0  $ 50 ohm termination
 xcgt    gtc vss   cap_cmim w=57.7u l=57.7u m=1   $ 5 pF keeps vb1 off the termination
 xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0 $ 5 kohm, 100 times the line
@@ -29,13 +30,10 @@ xrvb1   vb1 gt    vss rppd w=0.5u l=9.6u m=1 b=0 $ 5 kohm, 100 times the line
 xlch    vdd dt    ind_q10 l=5n      $ 188 ohm at 6 GHz, 0.14 V drop at 15 mA
 xrdt    dt  dtc   vss rppd w=20u l=3.6u m=1 b=0  $ 50 ohm reverse termination
 xcdt    dtc vss   cap_cmim w=57.7u l=57.7u m=1   $ 5 pF, no DC in the termination
-xld0    dt  d1    ind_q10 l=0.36n   $ half section
-xld1    d1  d2    ind_q10 l=0.72n   $ 50 ohm with the M3 drain and pad
-xld2    d2  d3    ind_q10 l=0.72n
-xld3    d3  d0    ind_q10 l=0.36n
-xpd1    d1  vss   cap_cmim w=8.37u l=8.37u m=1   $ 105 fF pad
-xpd2    d2  vss   cap_cmim w=8.37u l=8.37u m=1
-xpd3    d3  vss   cap_cmim w=8.37u l=8.37u m=1
+xld0    dt  d1    ind_q10 l=0.364n   $ half section
+xld1    d1  d2    ind_q10 l=0.728n  $ 50 ohm with the M3 drain, which is all of the section's capacitance
+xld2    d2  d3    ind_q10 l=0.728n
+xld3    d3  d0    ind_q10 l=0.364n
 xcout   d0  rf_out cap_cmim w=57.7u l=57.7u m=1  $ 5 pF DC block
 
 * ----------------------------------------------------------------------------

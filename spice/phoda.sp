@@ -34,13 +34,13 @@ xcore   vdd vss g1 g2 g3 d1 d2 d3 n1a n1b n2a n2b n3a n3b
 * ----------------------------------------------------------------------------
 * Cell inductors (Lm series peaking, Ln at the regulated node)
 * ----------------------------------------------------------------------------
-xlm1    n1a n1b ind_q10 l=1.15n   $ pi interstage, M1 drain and CN1 to the M2 gate
-xlm2    n2a n2b ind_q10 l=1.15n
-xlm3    n3a n3b ind_q10 l=1.15n
-xln1    xa1 xb1 ind_q10 l=0.21n   $ peaks the regulated node above the band
-xln2    xa2 xb2 ind_q10 l=0.21n
-xln3    xa3 xb3 ind_q10 l=0.21n
-xln4    xa4 xb4 ind_q10 l=0.21n   $ replica's own Ln, same xa as the cells
+xlm1    n1a n1b ind_q10 l=1.18n   $ pi interstage, M1 drain and CN1 to the M2 gate
+xlm2    n2a n2b ind_q10 l=1.18n
+xlm3    n3a n3b ind_q10 l=1.18n
+xln1    xa1 xb1 ind_q10 l=0.41n   $ peaks the regulated node at the top of the band
+xln2    xa2 xb2 ind_q10 l=0.41n
+xln3    xa3 xb3 ind_q10 l=0.41n
+xln4    xa4 xb4 ind_q10 l=0.41n   $ replica's own Ln, same xa as the cells
 
 * ----------------------------------------------------------------------------
 * Gate and drain lines, detector taps

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from phoda.rfdevices import NetlistError, check_gain_cell
+from phoda.rfdevices import NetlistError, check_gain_cell, main
 
 CASES = Path(__file__).parent / "cases"
 
@@ -16,16 +16,44 @@ def read(name):
 
 
 def test_schematic_counts_rf_devices():
-    assert check_gain_cell(read("gain_cell_schematic.spice")) == (3, False)
+    assert check_gain_cell(read("gain_cell_schematic.spice")) == (3, False, {})
 
 
-def test_extracted_counts_rf_fingers():
-    assert check_gain_cell(read("gain_cell_extracted.spice")) == (3, True)
+def test_realistic_view_counts_fed_rf_devices():
+    count, extracted, feeds = check_gain_cell(read("gain_cell_realistic.spice"))
+    assert (count, extracted) == (3, True)
+    assert feeds == {"g": 1.25, "ng2": 0.75, "ng3s": 2.5}
 
 
-def test_extracted_without_pre_layout_fails():
-    with pytest.raises(NetlistError, match="pre_layout=0"):
-        check_gain_cell(read("gain_cell_extracted_no_prelayout.spice"))
+def test_extraction_without_gate_feed_fails():
+    with pytest.raises(NetlistError, match="gate feed"):
+        check_gain_cell(read("gain_cell_extracted.spice"))
+
+
+def test_extracted_device_at_pre_layout_0_fails():
+    with pytest.raises(NetlistError, match="pre_layout=1"):
+        check_gain_cell(read("gain_cell_realistic_prelayout0.spice"))
+
+
+def test_fed_device_without_rfmode_fails():
+    text = read("gain_cell_realistic.spice").replace("w=5u l=0.13u pre_layout={rf_pre_layout} rfmode=1",
+                                                     "w=5u l=0.13u pre_layout={rf_pre_layout}")
+    with pytest.raises(NetlistError, match="rfmode=1"):
+        check_gain_cell(text)
+
+
+def test_gate_without_its_feed_fails():
+    with pytest.raises(NetlistError, match="ng2"):
+        check_gain_cell(read("gain_cell_realistic_no_ng2_feed.spice"))
+
+
+def test_parameter_default_is_read():
+    text = read("gain_cell_realistic.spice").replace("rf_pre_layout=1", "rf_pre_layout=0", 1)
+    with pytest.raises(NetlistError, match="pre_layout=1"):
+        check_gain_cell(text)
+    text = read("gain_cell_realistic.spice").replace(" rf_pre_layout=1", "", 1)
+    with pytest.raises(NetlistError, match="no default"):
+        check_gain_cell(text)
 
 
 def test_schematic_without_rfmode_fails():
@@ -56,7 +84,16 @@ def test_cell_without_rf_devices_fails():
 
 def test_project_extraction_is_recognised_above_a_plain_comment():
     text = read("gain_cell_extracted_project.spice")
-    assert check_gain_cell(text) == (3, True)
-    broken = text.replace("w=6.5u l=0.13u pre_layout=0 rfmode=1", "w=6.5u l=0.13u rfmode=1")
-    with pytest.raises(NetlistError, match="pre_layout=0"):
+    assert check_gain_cell(text)[:2] == (3, True)
+    broken = text.replace("w=6.5u l=0.13u pre_layout={rf_pre_layout} rfmode=1", "w=6.5u l=0.13u pre_layout=0 rfmode=1")
+    with pytest.raises(NetlistError, match="pre_layout=1"):
         check_gain_cell(broken)
+
+
+def test_command_prints_1_or_0(capsys):
+    assert main(["rfdevices.py", str(CASES / "gain_cell_realistic.spice")]) == 0
+    assert capsys.readouterr().out.strip() == "1"
+    assert main(["rfdevices.py", str(CASES / "gain_cell_extracted.spice")]) == 1
+    assert capsys.readouterr().out.strip() == "0"
+    assert main(["rfdevices.py", str(CASES / "no_such_file.spice")]) == 1
+    assert capsys.readouterr().out.strip() == "0"
