@@ -65,31 +65,35 @@ following table. Section 5 gives each corner and the run behind it.
      - Source
    * - Average S21, 3.1 to 10.6 GHz
      - slow_hot
-     - 11.65 dB
+     - 10.31 dB
      - extracted core
    * - Flatness about the average
-     - fast_cold
-     - 1.30 dB
+     - slow_hot
+     - 1.26 dB
      - extracted core
    * - S11, S22 in band
      - fast, slow
-     - -14.1, -12.8 dB
+     - -10.6, -11.8 dB
+     - extracted core
+   * - Booster share of S21 at 10.6 GHz
+     - fast
+     - 1.17 dB
      - extracted core
    * - Bias current error after trim
      - fast
-     - 2.06 %
+     - 2.36 %
      - extracted core
    * - Same, 20 mismatch samples a corner
-     - fast
-     - 6.02 % (open)
+     - fast_cold
+     - 6.53 % (open)
      - extracted core
    * - Supply power (tt, 1.2 V, 27 C)
      - tt
-     - 41.69 mW
+     - 41.68 mW
      - extracted core
    * - IIP3 at 6 GHz
      - slow
-     - -0.53 dBm
+     - -0.27 dBm
      - model
 
 2. Ports
@@ -235,16 +239,16 @@ DC reads. The sequence, as the ``testmode`` and ``trim`` benches run it at
 
 The gain is read as G = 10 log10(dV_out / dV_in) + C_cal, where dV_out and
 dV_in are the rises of det_out and det_in with the tone on, and C_cal is
-11.5508 dB. C_cal comes from one ``testmode`` run at tt (``make
+12.4716 dB. C_cal comes from one ``testmode`` run at tt (``make
 calibrate``, code 0111, extracted core), and it is the same at every corner.
-The read agrees with the AC S21 at 6 GHz within 0.35 dB at every corner
-(section 5.3).
+It was renewed when the gain cell was redrawn. The read agrees with the AC
+S21 at 6 GHz within 0.30 dB at every corner (section 5.3).
 
-The smallest detector rise at -25 dBm is 0.65 mV (fast_cold), so the
-tester's DC meter must resolve 10 uV. An error of 10 uV on each of the four
-reads then moves the read gain by at most about 0.25 dB. amux_out settles
-into the meter's 10 pF with a time constant of 120 to 160 ns, so each read
-needs at least 1 us after a switch of the mux or the tone.
+The smallest detector rise at -25 dBm is 0.57 mV (det_out at slow_hot), so
+the tester's DC meter must resolve 10 uV. An error of 10 uV on each of the
+four reads then moves the read gain by at most about 0.25 dB. amux_out
+settles into the meter's 10 pF with a time constant of 120 to 160 ns, so
+each read needs at least 1 us after a switch of the mux or the tone.
 
 5. Electrical characteristics
 =============================
@@ -304,6 +308,9 @@ The corners are given in the following table.
 
 The small-signal figures over the band are given in the following table.
 They come from two AC runs with 50 ohm ports (``sparam``, extracted core).
+The extracted M1, M2 and M3 keep the kit's pre_layout=1 estimate and are
+reached through the resistance of their drawn gate feeds. The booster share
+and the M2 margin are rows of the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -318,39 +325,39 @@ They come from two AC runs with 50 ohm ports (``sparam``, extracted core).
      - fast_cold
    * - Average S21, 3.1 to 10.6 GHz (dB)
      - >= 10
-     - 14.04
-     - 14.77
-     - 11.65
-     - 12.51
-     - 15.52
+     - 13.04
+     - 14.10
+     - 10.31
+     - 11.23
+     - 14.80
    * - Flatness, largest abs(S21 - average) (dB)
      - <= 1.5
-     - 0.67
-     - 0.72
-     - 0.97
+     - 0.66
      - 0.85
-     - 1.30
+     - 1.26
+     - 0.92
+     - 1.20
    * - Largest S11 in band (dB)
      - <= -7
-     - -16.9
-     - -20.4
-     - -20.0
-     - -14.1
-     - -14.6
+     - -12.1
+     - -13.9
+     - -13.6
+     - -10.6
+     - -11.0
    * - Largest S22 in band (dB)
      - <= -7
-     - -13.8
-     - -12.8
-     - -12.9
-     - -14.5
-     - -13.9
+     - -13.2
+     - -11.8
+     - -12.3
+     - -14.7
+     - -13.3
    * - Least Rollett K, 0.1 to 20 GHz
      - > 1
-     - 10.7
-     - 9.4
-     - 13.5
-     - 13.6
-     - 10.1
+     - 8.4
+     - 6.9
+     - 12.0
+     - 11.1
+     - 7.1
    * - Largest abs(Delta), 0.1 to 20 GHz
      - < 1
      - 0.971
@@ -358,18 +365,63 @@ They come from two AC runs with 50 ohm ports (``sparam``, extracted core).
      - 0.965
      - 0.976
      - 0.976
+   * - Booster share of S21 at 10.6 GHz (dB)
+     - >= 1.0
+     - 1.55
+     - 1.89
+     - 1.55
+     - 1.17
+     - 1.31
+   * - M2 margin above VDSsat (mV)
+     - >= 100
+     - 275
+     - 107
+     - 119
+     - 450
+     - 426
    * - Gain at 6 GHz, whole circuit after the search (dB)
      - >= 10
-     - 13.77
-     - 14.45
-     - 11.49
-     - 12.24
-     - 15.11
+     - 12.65
+     - 13.44
+     - 10.06
+     - 11.04
+     - 14.22
 
 The last row comes from the whole-circuit transient of ``testmode``, with
 the trim logic acting during the search and the tone applied at the found
-code. S21, S11 and S22 against frequency are shown below (``make plots``,
-run B).
+code. The booster share is S21 at 10.6 GHz with the booster working against
+S21 with M4's gate held at its DC level and AC-grounded.
+
+The same ``sparam`` run also prints the optimistic view, with pre_layout=0
+on the extracted RF devices, which gates nothing. Both views are given in
+the following table (dB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - View, average / flatness
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - fast_cold
+   * - Realistic (pre_layout=1, gate feeds)
+     - 13.04 / 0.66
+     - 14.10 / 0.85
+     - 10.31 / 1.26
+     - 11.23 / 0.92
+     - 14.80 / 1.20
+   * - Optimistic (pre_layout=0)
+     - 15.21 / 2.59
+     - 16.08 / 2.93
+     - 12.62 / 1.65
+     - 13.53 / 2.31
+     - 16.82 / 3.50
+
+The outside parts are chosen on the realistic view, so the optimistic one
+peaks in band. S21, S11 and S22 against frequency are shown below (``make
+plots``, run B).
 
 .. image:: sparam_corners.png
    :width: 100%
@@ -393,30 +445,30 @@ following table (``trim``, worst of the three cells).
      - fast_cold
    * - Error after trim (%)
      - <= 5
-     - 0.51
-     - 1.61
-     - 0.53
-     - 2.06
-     - 1.43
+     - 0.19
+     - 1.36
+     - 0.34
+     - 2.36
+     - 1.40
    * - Error at the reset code 0111 (%)
      - printed
-     - 0.50
-     - 11.43
-     - 14.77
-     - 9.47
-     - 18.62
+     - 0.18
+     - 11.58
+     - 15.30
+     - 9.08
+     - 18.55
 
 The DAC gives I_u (18 + code), and the window covers the mean plus or
-minus three sigma of the untrimmed current at every corner. With the 20
-mismatch samples of the locked seeds at each corner no search ends with
-range_err, and the worst errors after trim are 3.85, 5.39, 4.47, 6.02 and
-5.07 % at tt, slow, slow_hot, fast and fast_cold, so 3 of the 100 samples
-end outside 5 % and the row stays open (section 11). The error at the
-reset code spans 0.58 to 25.42 % over the samples. The M1 current, which
-the trim does not measure, ends 0.32, 2.54, 0.06, 5.08 and 0.44 % from its
-design value of 5.6 mA at the five corners, and up to 11.46 % (fast) in the
-samples. The trim errors by corner are shown below (``make plots``, run
-B).
+minus three sigma of the untrimmed current at every corner, with 0.1 point
+to spare on the high side at slow_hot. With the 20 mismatch samples of the
+locked seeds at each corner no search ends with range_err, and the worst
+errors after trim are 4.75, 6.00, 4.34, 5.11 and 6.53 % at tt, slow,
+slow_hot, fast and fast_cold, so 3 of the 100 samples end outside 5 % and
+the row stays open (section 11). The error at the reset code spans 0.57 to
+25.00 % over the samples. The M1 current, which the trim does not measure,
+ends 0.09, 2.09, 0.51, 5.45 and 0.06 % from its design value of 5.2 mA at
+the five corners, and up to 8.65 % (fast) in the samples. The trim errors
+by corner are shown below (``make plots``, run B).
 
 .. image:: trim_corners.png
    :width: 80%
@@ -441,24 +493,24 @@ The gain read by the detectors is given in the following table
    * - Read against AC S21 at 6 GHz (dB)
      - <= 2.5
      - 0.00
-     - 0.33
-     - 0.25
-     - 0.36
-     - 0.20
+     - 0.26
+     - 0.21
+     - 0.30
+     - 0.15
    * - Rise of det_in (mV)
      - printed
-     - 0.72
-     - 0.71
-     - 0.75
-     - 0.74
-     - 0.65
+     - 0.89
+     - 0.89
+     - 0.93
+     - 0.90
+     - 0.79
    * - Rise of det_out (mV)
      - printed
-     - 1.21
-     - 1.52
-     - 0.79
-     - 0.80
-     - 1.41
+     - 0.93
+     - 1.20
+     - 0.57
+     - 0.61
+     - 1.15
 
 The read error at tt is zero by construction, because C_cal comes from that
 corner.
@@ -466,7 +518,7 @@ corner.
 5.4 Power, stability and start-up
 ---------------------------------
 
-The supply power in normal mode at tt, 1.2 V and 27 C is 41.69 mW against
+The supply power in normal mode at tt, 1.2 V and 27 C is 41.68 mW against
 a limit of 43 mW (``power``). The further rows are given in the following
 table.
 
@@ -502,17 +554,21 @@ table.
      - 0.00
      - 0.00
      - 0.00
-   * - M2 margin above VDSsat (mV)
+   * - Peak booster loop gain, codes 0 and 15 (dB)
      - printed
-     - 283
-     - 111
-     - 132
-     - 458
-     - 427
+     - -11.7
+     - -12.3
+     - -10.7
+     - -11.7
+     - -12.2
 
-The phase margin reads 180 deg because the booster loop gain stays below
-unity at every frequency (``rgc_loop``). The booster adds 0.11 to 0.17 dB
-of S21 at 10.6 GHz against its input AC-grounded.
+The booster loop gain stays below unity at every frequency from 10 MHz to
+100 GHz, and ``rgc_loop`` prints that no crossing exists, so the phase
+margin reads 180 deg and says nothing about damping. The loop gain is
+gm4 RL4, and the drop across RL4 comes out of the M2 margin at slow, which
+bounds it near 0.25. The booster still adds 1.17 to 1.89 dB of S21 at
+10.6 GHz against its input AC-grounded (section 5.1), because without it
+the M3 gate, which has no bypass, follows the M3 source through Cgs3.
 
 5.5 Noise
 ---------
@@ -534,11 +590,11 @@ given in the following table (``sparam``, stretch row, no limit binds).
      - fast_cold
    * - Largest noise figure, 3.1 to 10.6 GHz (dB)
      - <= 5.5
-     - 5.46
-     - 5.12
-     - 5.80
-     - 6.03
-     - 5.39
+     - 5.68
+     - 5.38
+     - 6.35
+     - 6.20
+     - 5.52
 
 5.6 Linearity
 -------------
@@ -561,26 +617,26 @@ figures are given in the following table (``model``, tones at 5.95 and
      - fast_cold
    * - IIP3 at 6 GHz (dBm)
      - >= -12
-     - 1.67
-     - -0.53
-     - 1.50
-     - 2.36
-     - 1.30
+     - 1.68
+     - -0.27
+     - 1.65
+     - 2.23
+     - 1.12
    * - Input 1 dB compression at 6 GHz (dBm)
      - printed
-     - -7.12
-     - -9.16
-     - -7.28
-     - -6.44
-     - -7.45
+     - -7.08
+     - -8.90
+     - -7.13
+     - -6.54
+     - -7.59
 
 The model takes the cell's third-order term from DC sweeps of its two
 stages and does not model the swing limit of the drain line, so the
 compression point is that of the cells' transconductance. At tt the same
 tones on the transistor amplifier (``make linearity``, 2026-12-22,
-extracted core, run on the full build's mirror, whose M1 carried 1% less
-current) give an IIP3 of -1.04 dBm and an input 1 dB compression
-point of -9.72 dBm, 2.7 and 2.6 dB below the model's figures. The model's
+extracted core with the realistic view of the redrawn cell) give an IIP3 of
+-2.75 dBm and an input 1 dB compression point of -10.88 dBm, 4.4 and 3.8 dB
+below the model's figures (1.68 and -7.08 dBm in the same run). The model's
 linearity figures are therefore optimistic by about that much.
 
 6. Behavioural model and system files
@@ -628,25 +684,25 @@ given in the following table (``model``, run A).
      - fast_cold
    * - S21 at 6 GHz, model against transistors (dB)
      - <= 1
-     - 0.04
-     - 0.05
-     - 0.07
-     - 0.04
-     - 0.02
+     - 0.46
+     - 0.51
+     - 0.46
+     - 0.40
+     - 0.42
    * - Largest S21 difference in band (dB)
      - printed
-     - 0.10
-     - 0.10
-     - 0.12
-     - 0.09
-     - 0.06
+     - 0.57
+     - 0.63
+     - 0.66
+     - 0.49
+     - 0.47
    * - Average S21 of the model (dB)
      - >= 10
-     - 14.04
-     - 14.76
-     - 11.64
-     - 12.51
-     - 15.52
+     - 12.90
+     - 13.92
+     - 10.16
+     - 11.13
+     - 14.68
 
 6.3 Touchstone files
 --------------------
@@ -677,34 +733,36 @@ following table.
      - fast
      - fast_cold
    * - Worst cell current error (%)
-     - +0.74
-     - -11.2
-     - -14.5
-     - +9.7
-     - +18.9
+     - +0.42
+     - -11.3
+     - -15.1
+     - +9.3
+     - +18.8
    * - Average S21 (dB)
-     - 14.04
-     - 13.78
-     - 10.54
-     - 13.54
-     - 16.98
+     - 13.05
+     - 12.99
+     - 9.04
+     - 12.37
+     - 16.40
    * - Flatness (dB)
-     - 0.67
-     - 0.84
-     - 1.13
-     - 1.01
-     - 1.53
+     - 0.66
+     - 0.58
+     - 1.49
+     - 0.81
+     - 1.47
 
 The current follows the reference and the mirror over process and
-temperature. The average S21 stays above 10 dB, and the flatness exceeds
-1.5 dB at fast_cold. The specification's S21 rows use the code found at
-each corner.
+temperature. A part left on the code found at tt falls to 9.04 dB of
+average S21 at slow_hot, below the 10 dB that the specification's rows
+hold with the code found at each corner (10.31 dB at slow_hot), so a part
+must be trimmed in the conditions where it runs, or carry a code chosen
+for its temperature.
 
 8. Untrimmed spread
 ===================
 
-At the reset code 0111 the cell current is +0.50, -11.43, -14.77, +9.47 and
-+18.62 % off target at tt, slow, slow_hot, fast and fast_cold (``trim``,
+At the reset code 0111 the cell current is +0.18, -11.58, -15.30, +9.08 and
++18.55 % off target at tt, slow, slow_hot, fast and fast_cold (``trim``,
 run A). Codes 0001 and 1110 correct about -21 % to +24 % at every corner,
 which ``trim`` measures at each corner by loading both codes. The
 recorded runs at the crossings of the ranges (``make crossings``,
@@ -717,11 +775,11 @@ recorded runs at the crossings of the ranges (``make crossings``,
    * - Crossing
      - Result
    * - fast MOS, 85 C, 1.08 V
-     - average S21 12.13 dB, trim 1.91 %, every row met
+     - average S21 11.10 dB, booster 1.21 dB, trim 1.04 %, every binding row met
    * - slow MOS, fast passives
-     - flatness 1.28 dB, trim 2.64 %, every row met
+     - flatness 1.19 dB, M2 margin 120 mV, trim 2.68 %, every binding row met
    * - fast MOS, slow passives
-     - reference 34.4 uA, untrimmed 13.01 %, trim 1.86 %, every row met
+     - reference 34.4 uA, untrimmed 13.42 %, trim 1.30 %, every binding row met
 
 With the 20 mismatch samples at every corner no search ends with
 range_err, and 3 of 100 end outside 5 % (section 11).
@@ -736,17 +794,28 @@ following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 24 20 56
 
    * - Leaf
      - Size
      - Row of its own configuration
    * - gain_cell
-     - 113.0 x 59.3 um
-     - Gm at 10.6 GHz at least 60.9 mS
+     - 88.5 x 56.3 um
+     - Gm at 10.6 GHz at least 60.9 mS: 58.0, 62.6, 42.7, 49.2 and 67.4 mS
+       at tt, slow, slow_hot, fast and fast_cold on the realistic view
+       (open, section 11)
    * - bias_mirror
      - 156.0 x 127.1 um
-     - DAC unit current 1.98 to 2.30 uA
+     - DAC unit current 1.98 to 2.30 uA: met at every corner
+
+The gain cell carries its DC currents within the kit's current-density
+limits at 125 C. vss and vdd run on TopMetal1 along the cell edge with pins
+at both ends, the M3 drain and source run on 3 um buses of three layers to
+the right edge, where the line and Ln pins sit, every RF gate bar is fed
+from both ends, and a p+ ring surrounds the cell. Its extraction is
+simulated with the kit's pre_layout=1 estimate on M1, M2 and M3 and with
+the resistance of their drawn gate feeds (0.98, 3.16 and 1.01 ohm), which
+the layout script computes from the drawn geometry.
 
 .. image:: gain_cell_layout.png
    :width: 70%
@@ -822,24 +891,29 @@ best figure.
    * - Item
      - Best figure and reason
    * - Trim with mismatch at five corners
-     - Run A (extracted core): 3 of 100 samples end outside 5 %, worst 6.02 %
-       at fast, 5.39 % at slow and 5.07 % at fast_cold. The budget of half
+     - Run A (extracted core): 3 of 100 samples end outside 5 %, worst 6.53 %
+       at fast_cold, 6.00 % at slow and 5.11 % at fast. The budget of half
        a step, 2.5 sigma of the cell-to-replica mismatch and the comparison
        error is met only at slow_hot. It needs copy devices at their diodes'
        drain voltages, so that a finer step fits, or more M2 area, and a
        faster comparison near a code boundary at -40 C. Three attempts are
        recorded in the design notes (2.13 and 2.15).
    * - Trial settling at -40 C
-     - ``make boundary`` at slow (2026-12-22, extracted core): near a code
-       boundary the search keeps a bit while the replica is up to 0.9 to
-       1.8 % above the reference plus the half step, so it can end up to
-       half a step high. The iref node and the gate of the half-step source
-       recover too slowly after a trial (design notes 2.15).
+     - ``make boundary`` at slow (2026-12-22, extracted core, the build
+       before the redrawn gain cell): near a code boundary the search keeps
+       a bit while the replica is up to 0.9 to 1.8 % above the reference
+       plus the half step, so it can end up to half a step high. The iref
+       node and the gate of the half-step source recover too slowly after a
+       trial (design notes 2.15).
+   * - Gain cell's own Gm row
+     - 58.0, 62.6, 42.7, 49.2 and 67.4 mS at 10.6 GHz at tt, slow,
+       slow_hot, fast and fast_cold against at least 60.9 mS, on the
+       realistic view (``signoff run signoff/gain_cell.toml``). The bound
+       was met only on the pre_layout=0 view, and four attempts are
+       recorded in the design notes (5.8). The amplifier rows that the cell
+       serves are met on the same view.
    * - Noise figure (stretch)
-     - 6.03 dB at fast against 5.5 dB, and 5.80 dB at slow_hot (run A,
-       extracted core, estimate from .noise). It gates nothing.
-   * - Booster gain
-     - 0.11 to 0.17 dB at 10.6 GHz against the 1.5 dB of the plan (run A,
-       extracted core). The design notes (1.10) give the reason at 1.08 V.
+     - 6.35 dB at slow_hot against 5.5 dB, and above 5.5 dB at four corners
+       (run A, extracted core, estimate from .noise). It gates nothing.
    * - Variable-gain mode
      - not part of this design.

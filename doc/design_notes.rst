@@ -245,10 +245,11 @@ runs, M2 margin read as VDS - VDSsat).
      - 0.221
      - 429
 
-The margin comes from M2 at L = 0.13 um and W = 104 um (a lower VDSsat at
-5 mA than 80/0.2 um) and from M3 at 180 um, and the booster load drops only
-10 mV. In ``sparam`` with the extracted leaves the M2 margin is 110 mV at slow
-and 132 mV at slow_hot.
+The margin came from M2 at L = 0.13 um and W = 104 um (a lower VDSsat at
+5 mA than 80/0.2 um) and from M3 at 180 um, while the booster load dropped
+only 10 mV. In ``sparam`` with the extracted leaves the M2 margin was 110 mV at
+slow and 132 mV at slow_hot. The booster of section 1.10 drops 20 to 30 mV,
+and with four more M3 fingers the margin is now 107 and 119 mV.
 
 1.8 Redesign attempts
 ---------------------
@@ -380,6 +381,57 @@ the same drop it gave no more than 0.79 dB at fast, as gm4 RL4 =
 comes from M1, which went from 27 to 25 fingers (section 2.14).
 
 
+1.11 Outside parts chosen again on the realistic view
+-----------------------------------------------------
+
+With pre_layout=1, the drawn gate feeds, the new booster and the redrawn
+cell, the outside parts and the interstage of section 5.2 no longer fitted:
+the interstage resonated lower and slow_hot fell below 10 dB of average
+S21. Lm, Ln, the gate and drain sections, their pads, CN1 and RL1 were
+searched again with a bounded Nelder-Mead search in scratch AC runs of the
+whole amplifier at the code found at each corner. Its score was the least
+margin over the five corners of the average S21 to 10 dB, of the flatness
+to 1.5 dB, and of half the margin of S11 and S22 to -10 dB, so that the
+port match keeps 3 dB in hand. The values before and after are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Part
+     - Before
+     - Now
+   * - Lm
+     - 1.15 nH
+     - 1.18 nH
+   * - Ln
+     - 0.21 nH
+     - 0.41 nH
+   * - Gate-line section, pad
+     - 0.77 nH, 96 fF
+     - 1.086 nH, 94 fF
+   * - Drain-line section, pad
+     - 0.72 nH, 105 fF
+     - 0.728 nH, none
+   * - CN1
+     - 140 fF
+     - 245 fF
+   * - RL1
+     - 75 ohm
+     - 82 ohm
+
+The larger Ln peaks the regulated node near the top of the band, where the
+extra gate capacitance of the realistic view had moved the interstage
+resonance down. The drain line needs no pads, because the forty M3 drains
+give each section its capacitance, and a search without them ended at the
+same score as one with pads of 6 fF. Flatness at slow_hot and at fast_cold
+ends equal in the search, because the cell's tilt moves in opposite
+directions at the two corners. The optimistic view (pre_layout=0), which
+``sparam`` still prints, now peaks by 1.6 to 3.5 dB across the band,
+because the parts are chosen for the realistic one.
+
+
 2. Bias and trim
 ================
 
@@ -499,26 +551,30 @@ table (extracted leaves).
      - fast
      - fast_cold
    * - Worst cell current error (%)
-     - +0.74
-     - -11.2
-     - -14.5
-     - +9.7
-     - +18.9
+     - +0.42
+     - -11.3
+     - -15.1
+     - +9.3
+     - +18.8
    * - Average S21 (dB)
-     - 14.04
-     - 13.78
-     - 10.54
-     - 13.54
-     - 16.98
+     - 13.05
+     - 12.99
+     - 9.04
+     - 12.37
+     - 16.40
    * - Flatness (dB)
-     - 0.67
-     - 0.84
-     - 1.13
-     - 1.01
-     - 1.53
+     - 0.66
+     - 0.58
+     - 1.49
+     - 0.81
+     - 1.47
 
-A part trimmed once holds the average S21 above 10 dB over the range, and
-its flatness exceeds 1.5 dB only at fast_cold, where its current is 19% high.
+These figures come from the redrawn gain cell on the realistic view
+(section 5.6). On the optimistic view of the build before, a part trimmed
+once held 10.54 dB at slow_hot. Now it falls to 9.04 dB there, 15% low in
+current, while the search at slow_hot keeps 10.31 dB, so a part must be
+trimmed in the conditions where it runs or carry a code chosen for its
+temperature.
 
 
 2.9 Gate-bias diodes of separate fingers
@@ -593,7 +649,11 @@ corner (``signoff run``, extracted core) are given in the following table.
      - 1 to 3
 
 The narrowest margins are 0.7 points at slow_hot and 1.1 points at
-fast_cold, so the window is set by these two corners. No search of the
+fast_cold, so the window is set by these two corners. With the booster and
+the redrawn cell of sections 1.10 and 5.7 the slow_hot mean moved to
+-15.04% (sigma 1.52%), because the booster's drop leaves M2 13 mV nearer
+its knee there, and its margin fell to 0.1 point (clean-clone CI run of
+this build). No search of the 100 samples ended with range_err. No search of the
 100 samples ended with range_err. An offset of 20 units (scratch runs)
 left fast_cold short by 1.8 points, and 18 units centre the two corners.
 At the three crossings of ``make crossings`` (extracted core) the
@@ -1156,6 +1216,165 @@ their start-up check and the plain decks through a check of their own
 netlist, after which they print no figure. ``sparam`` also sets
 rf_pre_layout=0 in its own ngspice run and prints the average S21 and
 flatness of that optimistic view, which gate nothing.
+
+
+5.7 Gain cell redrawn for its currents
+--------------------------------------
+
+The first drawn cell carried about 11 mA on a vss bus of 0.32 um Metal1 and
+Metal2 and 0.8 um Metal3 with one pin at one end, and 5 mA in 1 um Metal3
+bars on M3. It was redrawn for the design currents (worst corner, 20% above
+typical: M1 6.3 mA, the stack 6.0 mA, M4 0.9 mA). The process
+specification gives its current-density limits at 105 C for 11 years and
+none at 125 C, so the cell is drawn to half of them (Black's law with n = 2
+and Ea = 0.9 eV halves the current for the same life from 105 to 125 C):
+Metal1 0.5 mA/um, Metal2 to Metal5 1.0 mA/um, TopMetal1 7.5 mA/um, a
+contact 0.15 mA, Via1 to Via4 0.2 mA and TopVia1 0.7 mA.
+
+vss runs on TopMetal1 along the bottom edge and vdd on TopMetal1 up the
+left edge, each labelled at both ends of its run. The transistors stand on
+the vss bus, and M3 is turned over at the right edge so that d, xb and xa
+leave on that edge beside the line and Ln pins. Every RF gate bar is fed
+from both ends, and a p+ ring on Metal1 surrounds the cell as its only
+substrate tap. The cell is 88.5 x 56.3 um, DRC clean and matching in LVS,
+and the planted M2 fault is still caught.
+
+Each DC wire at its most loaded section is given in the following table.
+Where a wire runs on several layers joined by vias, the lowest layer takes
+most of the current where it enters, so the stripes, strips and buses were
+computed with a resistive model of each wire along its length, with typical
+and with maximum sheet and via resistances, and the worse case is given
+(scratch script on the drawn GDS, width in um, current in mA, density and
+limit in mA/um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 10 10 12 12
+
+   * - Wire
+     - Layers
+     - Width
+     - Current
+     - Density
+     - Limit
+   * - M1 stripe (n1, vss), far end
+     - Metal1
+     - 0.30
+     - 0.11
+     - 0.37
+     - 0.50
+   * - M2 stripe (xa, vss), far end
+     - Metal1
+     - 0.30
+     - 0.14
+     - 0.45
+     - 0.50
+   * - M2 stripe, kit Metal2 where its strip begins
+     - Metal2
+     - 0.20
+     - 0.18
+     - 0.91
+     - 1.00
+   * - M2 strip, narrow part
+     - Metal3 (Metal4 0.08 mA)
+     - 0.30
+     - 0.28
+     - 0.93
+     - 1.00
+   * - M2 strip into the xa bar or the vss bus
+     - Metal3 (Metal4 0.15 mA)
+     - 0.78
+     - 0.66
+     - 0.84
+     - 1.00
+   * - M3 stripe (d, xb), far end
+     - Metal1
+     - 0.30
+     - 0.13
+     - 0.43
+     - 0.50
+   * - M3 strip into the d or xb bus
+     - Metal3
+     - 0.78
+     - 0.30
+     - 0.39
+     - 1.00
+   * - M4 strip into the ng3 bar or the vss bus
+     - Metal3
+     - 0.78
+     - 0.11
+     - 0.15
+     - 1.00
+   * - vss bus along the bottom edge, at either end
+     - TopMetal1
+     - 2.50
+     - 13.2
+     - 5.28
+     - 7.50
+   * - vdd bus up the left edge
+     - TopMetal1
+     - 2.00
+     - 7.2
+     - 3.60
+     - 7.50
+   * - n1 bars over the lower head of RL1
+     - Metal3 (Metal4 0.55 mA)
+     - 1.80
+     - 1.51
+     - 0.84
+     - 1.00
+   * - ng3 from the RL4 head to the M4 drains
+     - Metal2
+     - 1.00
+     - 0.90
+     - 0.90
+     - 1.00
+   * - d bus to the right edge, at the last drain
+     - Metal3 (Metal4 1.87, Metal5 1.60 mA)
+     - 3.00
+     - 2.88
+     - 0.96
+     - 1.00
+   * - xb bus to the right edge, at the last source
+     - Metal3 (Metal4 1.87, Metal5 1.60 mA)
+     - 3.00
+     - 2.88
+     - 0.96
+     - 1.00
+   * - xa bar over M2
+     - Metal3 to Metal5
+     - 3 x 3.00
+     - 1.9
+     - 0.21
+     - 1.00
+   * - xa tab from the CB bottom plate to the right edge
+     - Metal5
+     - 6.20
+     - 6.0
+     - 0.97
+     - 1.00
+
+Every cut where the current changes layer is within its limit, with at
+most 0.113 mA a contact, 0.168 mA a cut of Via1 to Via4 and 0.300 mA a
+TopVia1. With the cuts placed one by one, two stretches of M2's stripes
+shorter than 0.41 um carry up to 0.22 mA on the kit's 0.20 um Metal2
+(1.12 mA/um) and 0.15 mA on its 0.30 um Metal1. These widths lie in the
+range where the specification limits the current of a line rather than its
+density (0.30 and 0.18 mA at 125 C), which both meet.
+
+The first redraw put 378 fF of wiring on the cell, 92 fF of it on xa and
+89 fF on each of xb and d. With the outside parts searched again for it,
+the amplifier reached only 9.8 dB of average S21 and 1.7 dB of flatness at
+slow_hot, against 10.5 and 1.1 dB on the extraction of the first cell
+(scratch tuning runs, section 1.11). The stripes now
+carry only the layers that their current needs, the gate bars are Metal1,
+and the d and xb buses are three 3.0 um layers that end at the edge. That
+brought the wiring to 284 fF (xa 62.7, xb 54.0, d 53.9, ng3 19.5 and ng2
+27.6 fF), mostly below the first cell's, and about 42 fF of what remains on
+d and xb is the transistors' own stripe metal. The script computes the gate
+feeds from what it draws, with the specification's largest sheet, contact
+and via resistances: 0.98 ohm for g, 3.16 ohm for ng2 and 1.01 ohm for
+ng3s.
 
 
 5.8 Leaf Gm row on the realistic view

@@ -40,18 +40,24 @@ once and the open items. This section gives the sign-off figures.
 
 The gain cell and the bias mirror are drawn (`layout/`), and every bench of
 the whole circuit simulates them from their extraction, with the parallel
-fingers of each transistor merged (`make extract`). The other blocks are
-simulated from their schematics. So the S21 rows, the trim rows and every
-other transistor row below come from the extracted gain cells and mirror in
-the whole circuit, with the rest on the schematic. signoff labels these rows
-"on the schematic" because the configuration is of kind models, which
-includes the extracted leaves as netlists. The model rows come from the
-behavioural gain cell fitted in the same run. The table was printed by
-`signoff run signoff/phoda.toml` in the clean-clone CI run of commit c762a4f
-(section 2.4), with the detector calibration of section 2.3. The verdict
-was SIGNOFF OPEN, because the trim with mismatch stays open (section 2.2).
-Each S21 row uses the code found by the trim search at its own corner (7 at
-tt, 11 at slow, 12 at slow_hot, 4 at fast, 3 at fast_cold).
+fingers of each transistor merged (`make extract`). The extracted M1, M2
+and M3 keep the kit's pre_layout=1 estimate, which Magic's capacitance
+rules do not replace, and each of their gates is reached through the
+resistance of its drawn feed (0.98, 3.16 and 1.01 ohm), which the layout
+script computes from the drawn geometry. This is the realistic view, and
+every bench fails on an extracted RF device without it. The other blocks
+are simulated from their schematics. So the S21 rows, the trim rows and
+every other transistor row below come from the extracted gain cells and
+mirror in the whole circuit, with the rest on the schematic. signoff labels
+these rows "on the schematic" because the configuration is of kind models,
+which includes the extracted leaves as netlists. The model rows come from
+the behavioural gain cell fitted in the same run. The table was printed by
+`signoff run signoff/phoda.toml` in the clean-clone CI run of commit
+0bca073 (section 2.4), with the detector calibration renewed for this cell
+(section 2.4). The verdict was SIGNOFF OPEN, because the trim with mismatch
+stays open (section 2.2). Each S21 row uses the code found by the trim
+search at its own corner (7 at tt, 11 at slow, 12 at slow_hot, 4 at fast,
+3 at fast_cold).
 
 ### 2.1 Specification rows
 
@@ -60,50 +66,66 @@ following table.
 
 | Row | Limit | tt | slow | slow_hot | fast | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Average S21, 3.1 to 10.6 GHz (dB) | >= 10 | 14.04 | 14.77 | 11.65 | 12.51 | 15.52 | met |
-| Flatness, 3.1 to 10.6 GHz (dB) | <= 1.5 | 0.67 | 0.72 | 0.97 | 0.85 | 1.30 | met |
-| Largest S11 (dB) | <= -7 | -16.9 | -20.4 | -20.0 | -14.1 | -14.6 | met |
-| Largest S22 (dB) | <= -7 | -13.8 | -12.8 | -12.9 | -14.5 | -13.9 | met |
-| Least Rollett K, 0.1 to 20 GHz | > 1 | 10.7 | 9.4 | 13.5 | 13.6 | 10.1 | met |
+| Average S21, 3.1 to 10.6 GHz (dB) | >= 10 | 13.04 | 14.10 | 10.31 | 11.23 | 14.80 | met |
+| Flatness, 3.1 to 10.6 GHz (dB) | <= 1.5 | 0.66 | 0.85 | 1.26 | 0.92 | 1.20 | met |
+| Largest S11 (dB) | <= -7 | -12.1 | -13.9 | -13.6 | -10.6 | -11.0 | met |
+| Largest S22 (dB) | <= -7 | -13.2 | -11.8 | -12.3 | -14.7 | -13.3 | met |
+| Least Rollett K, 0.1 to 20 GHz | > 1 | 8.4 | 6.9 | 12.0 | 11.1 | 7.1 | met |
 | Largest \|Delta\|, 0.1 to 20 GHz | < 1 | 0.971 | 0.965 | 0.965 | 0.976 | 0.976 | met |
-| Bias current error after trim (%) | <= 5 | 0.51 | 1.61 | 0.53 | 2.06 | 1.43 | met |
-| Same, 20 mismatch samples a corner, worst (%) | <= 5 | 3.85 | 5.39 | 4.47 | 6.02 | 5.07 | open, 3 of 100 outside |
-| Bias current error at the reset code (%, printed) | | 0.50 | 11.43 | 14.77 | 9.47 | 18.62 | printed |
-| Same, 20 mismatch samples a corner (%, printed) | | 0.58 to 5.81 | 8.04 to 15.25 | 11.96 to 18.10 | 7.58 to 14.49 | 16.41 to 25.42 | printed |
-| M1 current error after trim, against 5.6 mA (%, printed) | | 0.32 | 2.54 | 0.06 | 5.08 | 0.44 | printed |
-| Same, 20 mismatch samples a corner, worst (%, printed) | | 5.99 | 6.74 | 4.94 | 11.46 | 7.11 | printed |
-| Detector gain read against AC S21, 6 GHz (dB) | <= 2.5 | 0.00 | 0.33 | 0.25 | 0.36 | 0.20 | met |
-| Detector rises, in / out, -25 dBm (mV, printed) | | 0.72 / 1.21 | 0.71 / 1.52 | 0.75 / 0.79 | 0.74 / 0.80 | 0.65 / 1.41 | printed |
-| Power, tt, 1.2 V, 27 C (mW) | <= 43 | 41.69 | | | | | met |
-| Gain at 6 GHz, whole circuit with the search (dB) | >= 10 | 13.77 | 14.45 | 11.49 | 12.24 | 15.11 | met |
+| Bias current error after trim (%) | <= 5 | 0.19 | 1.36 | 0.34 | 2.36 | 1.40 | met |
+| Same, 20 mismatch samples a corner, worst (%) | <= 5 | 4.75 | 6.00 | 4.34 | 5.11 | 6.53 | open, 3 of 100 outside |
+| Bias current error at the reset code (%, printed) | | 0.18 | 11.58 | 15.30 | 9.08 | 18.55 | printed |
+| Same, 20 mismatch samples a corner (%, printed) | | 0.57 to 5.43 | 8.48 to 16.37 | 12.66 to 18.81 | 7.46 to 14.54 | 16.21 to 25.00 | printed |
+| M1 current error after trim, against 5.2 mA (%, printed) | | 0.09 | 2.09 | 0.51 | 5.45 | 0.06 | printed |
+| Detector gain read against AC S21, 6 GHz (dB) | <= 2.5 | 0.00 | 0.26 | 0.21 | 0.30 | 0.15 | met |
+| Detector rises, in / out, -25 dBm (mV, printed) | | 0.89 / 0.93 | 0.89 / 1.20 | 0.93 / 0.57 | 0.90 / 0.61 | 0.79 / 1.15 | printed |
+| Power, tt, 1.2 V, 27 C (mW) | <= 43 | 41.68 | | | | | met |
+| Gain at 6 GHz, whole circuit with the search (dB) | >= 10 | 12.65 | 13.44 | 10.06 | 11.04 | 14.22 | met |
 | Booster loop phase margin, codes 0 and 15 (deg) | >= 45 | 180 | 180 | 180 | 180 | 180 | met |
 | Reference after 10 ns and 100 us ramps (uA) | >= 25 | 49.9 | 53.1 | 47.7 | 45.9 | 52.7 | met |
 | Reference ripple over the last 1 us (%) | <= 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| Model S21 at 6 GHz against transistors (dB) | <= 1 | 0.04 | 0.05 | 0.07 | 0.04 | 0.02 | met |
-| Noise figure, .noise estimate (dB, stretch) | <= 5.5 | 5.46 | 5.12 | 5.80 | 6.03 | 5.39 | missed at slow_hot and fast, stretch |
-| IIP3 at 6 GHz from the model (dBm, stretch) | >= -12 | 1.67 | -0.53 | 1.50 | 2.36 | 1.30 | met, stretch |
+| Model S21 at 6 GHz against transistors (dB) | <= 1 | 0.46 | 0.51 | 0.46 | 0.40 | 0.42 | met |
+| Noise figure, .noise estimate (dB, stretch) | <= 5.5 | 5.68 | 5.38 | 6.35 | 6.20 | 5.52 | missed at four corners, stretch |
+| IIP3 at 6 GHz from the model (dBm, stretch) | >= -12 | 1.68 | -0.27 | 1.65 | 2.23 | 1.12 | met, stretch |
 | Failed checks, SAR bench (98 cases) | 0 | 0 | | | | | met |
 | Unknown outputs after reset (5 sequences) | 0 | 0 | | | | | met |
 | Routing, DRC, unconstrained and check_setup violations (flow) | 0 | 0 | | | | | met |
 | Worst slack at slow / fast, 5 % derate (ns) | >= 0 | 0.402 / 0.138 | | | | | met |
 
-The project adds one row of its own, on the model amplifier's average S21
-(at least 10 dB): 14.04, 14.76, 11.64, 12.51 and 15.52 dB at the five
-corners. A gain cell slip carried by the fit into the model fails it.
+The project adds rows of its own, given in the following table. A gain
+cell slip carried by the fit into the model fails the first.
+
+| Row | Limit | tt | slow | slow_hot | fast | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Model amplifier, average S21 (dB) | >= 10 | 12.90 | 13.92 | 10.16 | 11.13 | 14.68 | met |
+| Booster share of S21 at 10.6 GHz (dB) | >= 1.0 | 1.55 | 1.89 | 1.55 | 1.17 | 1.31 | met |
+| M2 margin above VDSsat (mV) | >= 100 | | 107 | 119 | | | met |
+
+The booster share is S21 at 10.6 GHz with the booster working against S21
+with M4's gate held at its DC level and AC-grounded. The booster's loop
+gain peaks at -10.7 to -12.3 dB and never crosses unity, and `rgc_loop`
+prints that no crossing exists, so its phase margin reads 180 deg and says
+nothing about damping. The booster is 16 fingers of M4 at 0.70 mA with an
+rsil load, whose value is highest at fast, where the booster is weakest.
+
+The average S21 and flatness of the optimistic view, with pre_layout=0 on
+the extracted RF devices, are printed beside the realistic ones in the
+same `sparam` run and gate nothing. They are given in the following table
+(dB).
+
+| View | tt | slow | slow_hot | fast | fast_cold |
+|---|---|---|---|---|---|
+| Realistic, average / flatness | 13.04 / 0.66 | 14.10 / 0.85 | 10.31 / 1.26 | 11.23 / 0.92 | 14.80 / 1.20 |
+| Optimistic, average / flatness | 15.21 / 2.59 | 16.08 / 2.93 | 12.62 / 1.65 | 13.53 / 2.31 | 16.82 / 3.50 |
+
+The outside inductors, pads, CN1 and RL1 are chosen on the realistic view,
+so the optimistic one peaks in band. The build before this one was signed
+off on the optimistic view alone, and on the realistic view its cell read
+9.64 dB and 1.91 dB at slow_hot (design notes 5.6).
 
 The detector read error at tt is zero by construction, because the
-calibration constant comes from that run. The smallest detector rise is
-0.65 mV, so the tester's DC meter must resolve 10 uV.
-
-The phase margin reads 180 deg because the booster loop gain stays below
-unity at every frequency, so the row says nothing about damping. The
-booster adds 0.11 to 0.17 dB at 10.6 GHz against its input AC-grounded
-(`sparam` prints booster_gain_10g6_db). M2 keeps 111 mV above VDSsat at
-slow and 132 mV at slow_hot (m2_headroom_mv).
-
-The model's IIP3 is taken from the cells' DC transfer, and at tt it read
-2.7 dB above a two-tone run on the transistors in the full build's
-recorded run (section 2.3).
+calibration constant comes from that corner. The smallest detector rise is
+0.57 mV, so the tester's DC meter must resolve 10 uV.
 
 ### 2.2 Trim
 
@@ -118,64 +140,78 @@ samples, extracted core).
 
 | Corner | Untrimmed mean at 0111 (%) | Sigma (%) | Correction needed, +- 3 sigma (%) | Reach of 0001 / 1110 (%) |
 |---|---|---|---|---|
-| tt | +0.66 | 1.90 | -6.0 to +5.3 | -21.9 / +24.7 |
-| slow | -11.21 | 1.83 | +6.1 to +20.0 | -22.4 / +24.9 |
-| slow_hot | -14.63 | 1.51 | +11.2 to +23.7 | -21.8 / +24.4 |
-| fast | +9.58 | 1.92 | -13.3 to -3.7 | -21.1 / +23.8 |
-| fast_cold | +18.86 | 2.39 | -20.7 to -10.5 | -21.8 / +24.7 |
+| tt | +0.49 | 1.93 | -6.2 to +5.2 | -21.8 / +24.5 |
+| slow | -11.22 | 1.84 | +5.7 to +19.7 | -22.3 / +24.7 |
+| slow_hot | -15.04 | 1.52 | +11.4 to +24.0 | -21.6 / +24.1 |
+| fast | +9.36 | 1.97 | -13.4 to -3.6 | -21.0 / +23.6 |
+| fast_cold | +18.98 | 2.42 | -21.0 to -10.8 | -21.8 / +24.6 |
 
-The row with mismatch stays open in `signoff/pending`, with 3 of its 100
-samples between 5.07 and 6.02 %. Its budget of half a step, 2.5 sigma of
-the cell-to-replica mismatch and the comparison error is met only at
-slow_hot, and the design notes (2.13 and 2.15) record three attempts and
-what a closed budget needs. Near a code boundary a trial does not settle
-within its two clock periods at -40 C (`make boundary`, section 2.4), which
-stays open as well.
+The booster's drop takes M2 closer to its knee at slow_hot (119 mV of
+margin against 132 mV in the build before), so the untrimmed current there
+sits 0.4 points lower and the window keeps only 0.1 point beyond three
+sigma on its high side. The row with mismatch stays open in
+`signoff/pending`, with 3 of its 100 samples between 5.11 and 6.53 %. Its
+budget of half a step, 2.5 sigma of the cell-to-replica mismatch and the
+comparison error is met only at slow_hot, and the design notes (2.13 and
+2.15) record three attempts and what a closed budget needs. Near a code
+boundary a trial does not settle within its two clock periods at -40 C
+(`make boundary`, build before this one), which stays open as well.
 
 ### 2.3 Drawn leaves
 
 Each drawn leaf has its own configuration of kind analog, with one row on
-the leaf alone. Both end with SIGNOFF PASS: zero DRC errors, an LVS match
-and the row met at five corners. The mirror figures come from `signoff run
-signoff/bias_mirror.toml` in the work tree of this change. The gain cell is
-unchanged from the full build, whose figures are given. The gain cell's row
-drives the cell alone with Lm at 1.62 nH, which puts its interstage
-resonance near 10.6 GHz, where the row is most sensitive to the drawn
-capacitance.
+the leaf alone. The figures come from the same clean-clone CI run. The
+mirror ends SIGNOFF PASS: zero DRC errors, an LVS match and its row met at
+five corners. The gain cell passes DRC and LVS and catches its planted
+fault (M2 drawn with one finger fewer), but its own row is judged on the
+realistic view and misses at three corners, so it ends SIGNOFF OPEN with
+the row in `signoff/pending` (design notes 5.8).
 
 | Leaf | Size | Row, extracted | tt | slow | slow_hot | fast | fast_cold |
 |---|---|---|---|---|---|---|---|
-| gain_cell | 113.0 x 59.3 um | Gm at 10.6 GHz (mS), >= 60.9 | 96.1 | 106.6 | 73.0 | 81.3 | 110.9 |
+| gain_cell | 88.5 x 56.3 um | Gm at 10.6 GHz (mS), >= 60.9 | 58.0 | 62.6 | 42.7 | 49.2 | 67.4 |
 | bias_mirror | 156.0 x 127.1 um | DAC unit current (uA), 1.98 to 2.30 | 2.142 | 2.019 | 2.056 | 2.232 | 2.246 |
 
-The mirror's PMOS copies (MPD, MO1, MO2 and MO4, 450 fingers of 4/1 um) are
-interdigitated in one array of five rows with their centroids at its centre
-and a dummy at each row end, and the diode fingers sit beside the copies
-that feed them. The planted layout fault (M2 drawn with one finger fewer)
-is caught by LVS.
+The gain cell was redrawn for its currents. Every DC wire is within the
+kit's current-density limits at 125 C, vss and vdd run on TopMetal1 along
+the cell edge with pins at both ends, M3 is strapped, every RF gate bar is
+fed from both ends, the pins sit on the cell edge and a substrate ring
+surrounds the cell. The design notes (5.7) give each wire's width, current
+and density. The mirror's PMOS copies (MPD, MO1, MO2 and MO4, 450 fingers
+of 4/1 um) are interdigitated in one array of five rows with their
+centroids at its centre and a dummy at each row end, and the diode fingers
+sit beside the copies that feed them.
 
 ### 2.4 Runs outside CI and CPU time
 
 These runs are recorded here and in the design notes. All use the extracted
-gain cells and mirror and were made on 2026-12-22.
+gain cells and mirror, with the realistic view of the gain cell, and were
+made on 2026-12-22 in the work tree of commit 0bca073, except `make
+boundary`, which was run on the build before this one and not again.
 
 | Run | Result |
 |---|---|
-| `make boundary`, slow | code boundaries 9/10, 10/11 and 11/12 at 4.90 to 4.92, 4.945 to 4.96 and 5.07 to 5.10 mA, against 4.840, 5.002 and 5.164 mA static (open, design notes 2.15) |
-| `make crossings`, fast MOS, 85 C, 1.08 V | average S21 12.13 dB, trim 1.91 %, every row met (noise estimate 6.08 dB, stretch) |
-| `make crossings`, slow MOS, fast passives | flatness 1.28 dB, trim 2.64 %, every row met |
-| `make crossings`, fast MOS, slow passives | reference 34.4 uA, untrimmed 13.01 %, trim 1.86 %, every row met |
-| `make calibrate`, tt | C_cal = 11.5508 dB (`benches/detector_cal.txt`, full build, code 7); the read error at tt is 0.003 dB with the present mirror |
-| `make linearity`, tt (full build) | transistors: IIP3 -1.04 dBm, input P1dB -9.72 dBm; model: IIP3 1.66 dBm, P1dB -7.13 dBm |
+| `make crossings`, fast MOS, 85 C, 1.08 V | average S21 11.10 dB, booster 1.21 dB, trim 1.04 %, every row met (noise estimate 6.22 dB, stretch, missed) |
+| `make crossings`, slow MOS, fast passives | flatness 1.19 dB, M2 margin 120 mV, trim 2.68 %, every row met (noise estimate 5.84 dB, stretch, missed) |
+| `make crossings`, fast MOS, slow passives | flatness 1.29 dB, reference 34.4 uA, untrimmed 13.42 %, trim 1.30 %, every row met (noise estimate 5.76 dB, stretch, missed) |
+| `make calibrate`, tt | C_cal = 12.4716 dB (`benches/detector_cal.txt`, code 7), renewed for the redrawn cell |
+| `make linearity`, tt | transistors: IIP3 -2.75 dBm, input P1dB -10.88 dBm; model: IIP3 1.68 dBm, P1dB -7.08 dBm |
+| `make boundary`, slow (build before) | code boundaries 9/10, 10/11 and 11/12 at 4.90 to 4.92, 4.945 to 4.96 and 5.07 to 5.10 mA, against 4.840, 5.002 and 5.164 mA static (open, design notes 2.15) |
 
 The drift of a part trimmed once at typical (`make drift`, code 7
 held) is given in the following table.
 
 | Corner | tt | slow | slow_hot | fast | fast_cold |
 |---|---|---|---|---|---|
-| Worst cell current error (%) | +0.74 | -11.2 | -14.5 | +9.7 | +18.9 |
-| Average S21 (dB) | 14.04 | 13.78 | 10.54 | 13.54 | 16.98 |
-| Flatness (dB) | 0.67 | 0.84 | 1.13 | 1.01 | 1.53 |
+| Worst cell current error (%) | +0.42 | -11.3 | -15.1 | +9.3 | +18.8 |
+| Average S21 (dB) | 13.05 | 12.99 | 9.04 | 12.37 | 16.40 |
+| Flatness (dB) | 0.66 | 0.58 | 1.49 | 0.81 | 1.47 |
+
+A part trimmed once at typical and left on that code falls to 9.04 dB of
+average S21 at slow_hot on the realistic view. The specification's rows
+use the code found at each corner, where slow_hot reads 10.31 dB, so a
+part must be trimmed in the conditions where it runs, or carry a code
+chosen for its temperature.
 
 Every bench prints the CPU time of its simulators as cpu_s, which gates
 nothing. The CPU time of each bench at each corner in the clean-clone CI
@@ -184,28 +220,28 @@ samples where a row samples).
 
 | Bench | tt | slow | slow_hot | fast | fast_cold |
 |---|---|---|---|---|---|
-| `flow` | 158 |  |  |  |  |
-| `model` | 39 | 33 | 35 | 31 | 32 |
+| `flow` | 156 |  |  |  |  |
+| `model` | 36 | 36 | 37 | 39 | 36 |
 | `power` | 29 |  |  |  |  |
-| `rgc_loop` | 12 | 13 | 13 | 13 | 15 |
-| `sparam` | 39 | 34 | 33 | 31 | 33 |
-| `startup` | 3 | 4 | 4 | 3 | 3 |
-| `testmode` | 144 | 159 | 144 | 158 | 149 |
-| `trim` | 39 / 31 to 47 (20) | 39 / 32 to 47 (20) | 34 / 27 to 42 (20) | 37 / 34 to 52 (20) | 38 / 31 to 48 (20) |
+| `rgc_loop` | 13 | 13 | 14 | 15 | 14 |
+| `sparam` | 34 | 33 | 32 | 38 | 33 |
+| `startup` | 3 | 5 | 4 | 3 | 4 |
+| `testmode` | 157 | 163 | 154 | 154 | 161 |
+| `trim` | 38 / 29 to 37 (20) | 37 / 30 to 36 (20) | 37 / 28 to 43 (20) | 32 / 31 to 38 (20) | 33 / 29 to 40 (20) |
 
 The trim cell gives the run at the corner, then the range over its 20
 mismatch samples. The `logic` bench runs Icarus and prints no cpu_s. The
-benches above took 5301 s of CPU in all (88 minutes), and no bench came
-near 5 minutes at any corner. The planted faults took 142 s of wall time
+benches above took 4867 s of CPU in all (81 minutes), and no bench came
+near 5 minutes at any corner. The planted faults took 116 s of wall time
 on top.
 
-The clean-clone run of `.ci/run` (commit c762a4f, empty HOME, CI=true) on this
-machine with 8 cores took 15 min 43 s of wall time, including the package
-step, the build, the layout, the 380 unit tests and the three sign-off runs.
-The drawn leaves ended SIGNOFF PASS and phoda SIGNOFF OPEN, with the four
-planted faults caught, and its figures equal those of the work tree. An
-earlier clean-clone run of the same design (commit 67c0375) took 14 min
-51 s and gave the same figures.
+The clean-clone run of `.ci/run` (commit 0bca073, empty HOME, CI=true, a
+copy of shared/ beside the clone) on this machine with 8 cores took
+22 min 24 s of wall time, including the package step, the build, the
+layout, the 396 unit tests and the three sign-off runs. bias_mirror ended
+SIGNOFF PASS, and gain_cell and phoda SIGNOFF OPEN with their open rows in
+`signoff/pending`, and all five planted faults were caught. The `sparam` figures of the work tree,
+run at five corners before the commit, equal those of the clean clone.
 
 ## 3. Use
 
@@ -244,7 +280,7 @@ rises before start, so that the half-step source settles.
 | `xschem/` | leaf cells: gain_cell, bias_ref, bias_mirror, env_det, comparator, amux |
 | `spice/` | da_core, the lines (da_lines), phoda, the model amplifier, the Q = 10 inductor models, the trim logic in ngspice (d_cosim) |
 | `model/` | the behavioural gain cell in Verilog-A for OpenVAF |
-| `layout/` | Magic Tcl scripts of the drawn leaves, the EXTBlock step and the finger merge |
+| `layout/` | Magic Tcl scripts of the drawn leaves, the EXTBlock step, the finger merge and the realistic view of the gain cell (gate feeds, pre_layout=1) |
 | `rtl/` | trim_sar (SystemVerilog) and its co-simulation wrapper |
 | `flow/` | the script, configuration, SDC and hooks that take trim_sar through the stock OpenROAD flow |
 | `benches/` | ngspice decks and command benches, the tester environment, detector calibration |
