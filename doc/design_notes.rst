@@ -58,12 +58,13 @@ scratch sweeps of the amplifier in ngspice, on the schematic.
 The booster M4 is a common-source stage whose load RL4 sets the M3 gate, so
 the drop I4 RL4 comes straight out of the M2 margin at slow. Its loop gain
 is gm4 RL4 = (gm4 / I4) I4 RL4, which at a given drop does not depend on the
-size of M4. With the 20 to 30 mV that the margin leaves and gm4 / I4 near
-10 /V at the mirror's current density, the loop gain stays near 0.2.
-``rgc_loop`` finds it below unity at every frequency from 10 MHz to 100 GHz
-at codes 0000 and 1111 (at most -12.6 dB, at slow), prints that no unity
-crossing exists (loop_crossings = 0), and reports 180 deg, which says
-nothing about damping. Section 1.10 gives what the booster adds all the
+size of M4. The margin leaves 20 to 30 mV, and gm4 / I4 is 9.8 /V at the
+mirror's current density (6.87 mS at 0.70 mA, operating point at tt), so
+gm4 RL4 is about 0.27 at tt. ``rgc_loop`` finds the loop gain below unity
+at every frequency from 10 MHz to 100 GHz at codes 0000 and 1111 (its peak
+is -10.7 to -12.3 dB over the corners in the clean-clone CI run), prints
+that no unity crossing exists (loop_crossings = 0), and reports 180 deg,
+which says nothing about damping. Section 1.10 gives what the booster adds all the
 same.
 
 
@@ -361,7 +362,7 @@ table.
      - 101
      - 41.8
    * - RL4 rsil 4 x 20 um
-     - 1.10 (fast_cold) to 1.57
+     - 1.10 (fast) to 1.57
      - 101
      - 41.8
    * - RL4 rsil 3 x 17.2 um, M3 40 fingers, outside parts chosen again
@@ -369,15 +370,22 @@ table.
      - 107
      - 41.9
 
+On the redrawn cell with the outside parts chosen again (section 1.11) the
+booster adds 1.17 (fast) to 1.89 dB, the margin is 107 mV at slow and
+119 mV at slow_hot, and typical power is 41.68 mW (clean-clone CI run).
+
 The fast corners set the booster and the cold ones the margin. rppd is
 lowest at fast (bcs, 85 C), so the drop that slow allows leaves least load
 there. rsil rises by 3100 ppm/K, so its value at fast is about 40% above the
-value that gives the same drop at slow, and the booster at fast rose from
-0.85 to 1.10 dB at the same margin. Four more M3 fingers lower VGS3 by about
-6 mV at slow, which pays for a longer RL4. More M4 current was tried as
-well (20 and 24 fingers with M3 at 40 and rppd loads of 31 and 27 ohm): at
-the same drop it gave no more than 0.79 dB at fast, as gm4 RL4 =
-(gm4 / I4) I4 RL4 predicts, and it broke the power budget. The power for M4
+value that gives the same drop at slow (an estimate from the sheet
+resistances and temperature coefficient of the process specification), and
+the booster at fast rose from 0.85 to 1.10 dB at the same margin. Four more
+M3 fingers raised the margin at slow by 8.6 mV (101.1 to 109.7 mV with the
+4 x 20 um load), which pays for a longer RL4. More M4 current was tried as
+well (20 and 24 fingers with M3 at 40 and rppd loads of 33 and 27 ohm): at
+about the same drop it gave no more than 0.79 dB at fast, as gm4 RL4 =
+(gm4 / I4) I4 RL4 predicts, and by its branch currents it would have taken
+typical power above the 42.4 mW budget. The power for M4
 comes from M1, which went from 27 to 25 fingers (section 2.14).
 
 
@@ -1203,7 +1211,8 @@ were 15 to 31 fF light, and as copies with m the devices also lacked the
 resistance of their shared gate bars. With pre_layout=1 and a 1 ohm feed
 the old cell and its outside parts read 9.64 dB of average S21 and 1.91 dB
 of flatness at slow_hot and 1.52 dB of flatness at slow (``sparam``,
-scratch runs), against 11.65 and 0.72 dB in the view signed off before.
+scratch runs), against 11.65, 0.97 and 0.72 dB in the view signed off
+before.
 
 ``make extract`` now writes the realistic view (``layout/gate_feed.py``).
 Each RF device keeps pre_layout=1 through the subcircuit parameter

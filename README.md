@@ -53,8 +53,9 @@ these rows "on the schematic" because the configuration is of kind models,
 which includes the extracted leaves as netlists. The model rows come from
 the behavioural gain cell fitted in the same run. The table was printed by
 `signoff run signoff/phoda.toml` in the clean-clone CI run of commit
-0bca073 (section 2.4), with the detector calibration renewed for this cell
-(section 2.4). The verdict was SIGNOFF OPEN, because the trim with mismatch
+d843d84 (section 2.4), with the detector calibration renewed for this cell
+(section 2.4). A clean-clone run of 0bca073, the same design, gave equal
+figures. The verdict was SIGNOFF OPEN, because the trim with mismatch
 stays open (section 2.2). Each S21 row uses the code found by the trim
 search at its own corner (7 at tt, 11 at slow, 12 at slow_hot, 4 at fast,
 3 at fast_cold).
@@ -186,8 +187,9 @@ sit beside the copies that feed them.
 
 These runs are recorded here and in the design notes. All use the extracted
 gain cells and mirror, with the realistic view of the gain cell, and were
-made on 2026-12-22 in the work tree of commit 0bca073, except `make
-boundary`, which was run on the build before this one and not again.
+made on 2026-12-22 in the work tree of commit 0bca073 (the design of
+d843d84), except `make boundary`, which was run on the build before this
+one and not again.
 
 | Run | Result |
 |---|---|
@@ -220,28 +222,31 @@ samples where a row samples).
 
 | Bench | tt | slow | slow_hot | fast | fast_cold |
 |---|---|---|---|---|---|
-| `flow` | 156 |  |  |  |  |
-| `model` | 36 | 36 | 37 | 39 | 36 |
-| `power` | 29 |  |  |  |  |
-| `rgc_loop` | 13 | 13 | 14 | 15 | 14 |
-| `sparam` | 34 | 33 | 32 | 38 | 33 |
-| `startup` | 3 | 5 | 4 | 3 | 4 |
-| `testmode` | 157 | 163 | 154 | 154 | 161 |
-| `trim` | 38 / 29 to 37 (20) | 37 / 30 to 36 (20) | 37 / 28 to 43 (20) | 32 / 31 to 38 (20) | 33 / 29 to 40 (20) |
+| `flow` | 128 |  |  |  |  |
+| `model` | 28 | 29 | 28 | 29 | 29 |
+| `power` | 26 |  |  |  |  |
+| `rgc_loop` | 12 | 12 | 14 | 13 | 13 |
+| `sparam` | 29 | 29 | 28 | 28 | 30 |
+| `startup` | 3 | 3 | 3 | 3 | 3 |
+| `testmode` | 130 | 142 | 128 | 124 | 136 |
+| `trim` | 31 / 27 to 34 (20) | 30 / 28 to 33 (20) | 31 / 27 to 32 (20) | 30 / 28 to 33 (20) | 32 / 29 to 38 (20) |
 
 The trim cell gives the run at the corner, then the range over its 20
 mismatch samples. The `logic` bench runs Icarus and prints no cpu_s. The
-benches above took 4867 s of CPU in all (81 minutes), and no bench came
-near 5 minutes at any corner. The planted faults took 116 s of wall time
+benches above took 4312 s of CPU in all (72 minutes), and no bench came
+near 5 minutes at any corner. The planted faults took 103 s of wall time
 on top.
 
-The clean-clone run of `.ci/run` (commit 0bca073, empty HOME, CI=true, a
+The clean-clone run of `.ci/run` (commit d843d84, empty HOME, CI=true, a
 copy of shared/ beside the clone) on this machine with 8 cores took
-22 min 24 s of wall time, including the package step, the build, the
+16 min 11 s of wall time, including the package step, the build, the
 layout, the 396 unit tests and the three sign-off runs. bias_mirror ended
 SIGNOFF PASS, and gain_cell and phoda SIGNOFF OPEN with their open rows in
-`signoff/pending`, and all five planted faults were caught. The `sparam` figures of the work tree,
-run at five corners before the commit, equal those of the clean clone.
+`signoff/pending`, and all five planted faults were caught. An earlier
+clean-clone run of 0bca073, the same design, took 22 min 24 s and 81 CPU
+minutes on the same machine, with equal figures. The `sparam` figures of
+the work tree, run at five corners before that commit, equal those of both
+clean clones.
 
 ## 3. Use
 
