@@ -1113,6 +1113,37 @@ gates draw no DC current, so the DAC unit current it reads did not move
 They are now the present devices. The slip was seen in a reading of the
 change, and ``signoff run signoff/bias_mirror.toml`` was run again after it.
 
+4.12 Extraction refused while the leaf names its own view
+---------------------------------------------------------
+
+Once ``signoff/gain_cell.toml`` named the project's realistic netlist as
+its extraction, ``signoff extract`` checked that file before writing a new
+one, so ``make extract`` could not rebuild a missing or stale view. The
+entry now comes from a variable, and the Makefile empties it for the first
+extraction (``-D view=``). The failure was seen in ``make extract`` after
+the first redraw of the gain cell.
+
+4.13 Model bench after the RF-device check moved
+------------------------------------------------
+
+When the RF-device check moved into ``benchkit``, where it reads the netlist
+from its path, ``model`` still passed the netlist's text, and the bench
+stopped with "file name too long" before any simulation. It now passes the
+path. The slip was seen in the first ``model`` run on the new cell (scratch
+configuration, tt).
+
+4.14 Optimistic view of a cell without its parameter
+----------------------------------------------------
+
+``alterparam gain_cell rf_pre_layout=0`` crashed ngspice (exit code -11)
+when the cell netlist had no such parameter, in a scratch netlist made
+before ``layout/gate_feed.py`` existed. ``sparam`` runs the optimistic view
+only on an extracted cell, and ``make extract`` always writes the parameter,
+so the crash cannot occur in the benches. The bench reports it as a failed
+ngspice run if it does. The crash was seen in ``sparam`` at tt on that
+scratch netlist.
+
+
 5. Drawn leaves
 ===============
 

@@ -387,7 +387,7 @@ where they exist.
        0.15 and CG3 with RG3 loads the M3 gate node to 15 ohm at 10.6 GHz,
        so the booster adds 0.10 to 0.17 dB.
      - High
-     - CG3 and RG3 were removed. M4 has 16 fingers at 0.72 mA, paid for by
+     - CG3 and RG3 were removed. M4 has 16 fingers at 0.70 mA, paid for by
        two fewer M1 fingers, and RL4 is an rsil load whose value rises
        toward fast, where the booster is weakest. Four more M3 fingers
        leave room for its drop at slow (design notes 1.4, 1.10 and 2.14).

@@ -17,7 +17,7 @@ set m2_nf       16
 set m3_fw       5.0     ;# M3, VGS3 low enough to leave room for the booster drop
 set m3_l        0.13
 set m3_nf       40
-set m4_fw       2.0     ;# M4, booster at 0.72 mA
+set m4_fw       2.0     ;# M4, booster at 0.70 mA
 set m4_l        0.13
 set m4_nf       16
 

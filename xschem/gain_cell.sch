@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 1420 170 0 0 {name=l21 lab=ng3}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l22 lab=ng4}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l24 lab=vss}
-T {M4 booster, 16 x 2u at 0.72 mA; its drop in RL4 is taken from the M2 margin at slow} 1440 240 0 0 0.2 0.2 {}
+T {M4 booster, 16 x 2u at 0.70 mA; its drop in RL4 is taken from the M2 margin at slow} 1440 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 400 0 0 {name=RL4 w=3u l=17.2u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l26 lab=ng3}
