@@ -111,7 +111,8 @@ The ports of the IP are listed in the following table. The trim logic
      - Function
    * - vdd, vss
      - supply
-     - 1.08 to 1.32 V, one supply for RF, bias and logic
+     - 1.08 to 1.32 V, one supply for RF, bias and logic, held at low
+       impedance at the block from 0.1 to 20 GHz (section 5)
    * - rf_in, rf_out
      - RF
      - 50 ohm, AC-coupled by 5 pF cap_cmim
@@ -162,12 +163,16 @@ rising edge of start while test_en is high, synchronised to clk. The search
 tries each bit from the MSB down and keeps it while the comparator reports
 the replica current below the reference (cmp = 1). A half-step current is
 added to iref during the search, so the search ends on the nearest code.
-Each bit takes four clocks, so a search at 10 MHz lasts 1.8 us, and done
-rises after the LSB. A search that decides 0000 or 1111 makes one more
+Start passes two synchroniser flops and an edge register, so the first
+trial code is set on the third rising edge of clk after start rises. Each
+bit takes four clocks, and done rises after the LSB on the 19th rising edge
+after start. At 10 MHz that is 1.8 to 1.9 us after start, depending on
+where start falls in the clock period. A search that decides 0000 or 1111 makes one more
 comparison at that code, four clocks long: 0000 is kept when the replica
 is still below the reference plus half a step, and 1111 when it is at
 least the reference less half a step, for which the half-step source is
-reversed to sink. Such a search lasts 2.2 us. A part outside the window
+reversed to sink. Done then rises on the 23rd rising edge after start,
+2.2 to 2.3 us after start at 10 MHz. A part outside the window
 gets the code held before the search back, and range_err rises. A fall of
 test_en during a search also restores the held code. A start edge during a
 search is ignored, and a load through trim_in lowers done.
@@ -226,7 +231,7 @@ DC reads. The sequence, as the ``testmode`` and ``trim`` benches run it at
      - start high, after 1 us for the half-step source to settle
    * - 5
      - 4.45 us
-     - read done, code and range_err (the search ends within 22 clocks of
+     - read done, code and range_err (the search ends within 23 clocks of
        start). Reject the part on range_err.
    * - 6
      - after done
@@ -302,6 +307,57 @@ The corners are given in the following table.
      - 1.32 V
      - -40 C
      - bcs
+
+Every figure holds with vdd held at low impedance at the block from 0.1 to
+20 GHz, as the benches feed it. The AC benches (``sparam``, ``rgc_loop``,
+``model``) feed vdd from an ideal source, the tester benches (``trim``,
+``testmode``, ``power``) through 0.1 ohm, and ``startup`` through 0.5 ohm.
+PHODA has no decoupling of its own on vdd, which carries RF current through
+the drain-line choke and the RL1 loads. A supply path with inductance must
+therefore be decoupled at the block, because otherwise flatness and
+stability are lost. The effect of such a path is given in the following
+table, from AC runs of the ``sparam`` deck with the supply path in place of
+the ideal source, at tt, slow_hot and fast_cold with the codes found there
+(run C, 2026-12-23, work tree of commit 625eb7a, a scratch deck outside
+the make targets, extracted core). Each figure is the worst of the three
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - vdd feed
+     - Flatness (dB)
+     - Largest S22 (dB)
+     - Least Rollett K
+   * - Ideal source, as in the AC benches
+     - 1.26
+     - -12.3
+     - 7.06
+   * - 0.5 nH and 0.2 ohm, no decoupling at the block
+     - 2.97
+     - -9.8
+     - 4.58
+   * - 1 nH and 0.2 ohm, no decoupling at the block
+     - 5.13
+     - -6.8
+     - 4.70
+   * - 1 nH and 0.2 ohm, 5 pF with 0.5 ohm at the block
+     - 1.63
+     - -10.9
+     - -1.38
+   * - 1 nH and 0.2 ohm, 20 pF with 0.5 ohm at the block
+     - 1.34
+     - -12.1
+     - -1.67
+   * - 1 nH and 0.2 ohm, 100 pF with 0.5 ohm at the block
+     - 1.28
+     - -12.2
+     - 7.00
+
+With 100 pF at the block the average S21, flatness, S11, S22, K and Delta
+rows held at the three corners (average S21 10.23 dB or more, Delta 0.976
+or less). Run C measured only these rows, and not at slow or fast.
 
 5.1 Small-signal
 ----------------
@@ -574,7 +630,10 @@ the M3 gate, which has no bypass, follows the M3 source through Cgs3.
 ---------
 
 The noise figure is an estimate from ngspice's .noise analysis, whose
-devices are silent in transient. The largest noise figure over the band is
+devices are silent in transient. It takes the source's noise at the
+corner's temperature, not at the standard 290 K, so it reads low at 85 C
+and high at -40 C against the noise figure as the IEEE defines it. The
+50 ohm load at rf_out is noiseless. The largest figure over the band is
 given in the following table (``sparam``, stretch row, no limit binds).
 
 .. list-table::
@@ -588,7 +647,8 @@ given in the following table (``sparam``, stretch row, no limit binds).
      - slow_hot
      - fast
      - fast_cold
-   * - Largest noise figure, 3.1 to 10.6 GHz (dB)
+   * - Largest noise figure, 3.1 to 10.6 GHz, source noise at the
+       corner's temperature (dB)
      - <= 5.5
      - 5.68
      - 5.38
@@ -914,6 +974,7 @@ best figure.
        serves are met on the same view.
    * - Noise figure (stretch)
      - 6.35 dB at slow_hot against 5.5 dB, and above 5.5 dB at four corners
-       (run A, extracted core, estimate from .noise). It gates nothing.
+       (run A, extracted core, estimate from .noise with the source's noise
+       at the corner's temperature, not at 290 K). It gates nothing.
    * - Variable-gain mode
      - not part of this design.

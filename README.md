@@ -86,12 +86,16 @@ following table.
 | Reference after 10 ns and 100 us ramps (uA) | >= 25 | 49.9 | 53.1 | 47.7 | 45.9 | 52.7 | met |
 | Reference ripple over the last 1 us (%) | <= 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
 | Model S21 at 6 GHz against transistors (dB) | <= 1 | 0.46 | 0.51 | 0.46 | 0.40 | 0.42 | met |
-| Noise figure, .noise estimate (dB, stretch) | <= 5.5 | 5.68 | 5.38 | 6.35 | 6.20 | 5.52 | missed at four corners, stretch |
+| Noise figure, .noise estimate, source noise at the corner's temperature (dB, stretch) | <= 5.5 | 5.68 | 5.38 | 6.35 | 6.20 | 5.52 | missed at four corners, stretch |
 | IIP3 at 6 GHz from the model (dBm, stretch) | >= -12 | 1.68 | -0.27 | 1.65 | 2.23 | 1.12 | met, stretch |
 | Failed checks, SAR bench (98 cases) | 0 | 0 | | | | | met |
 | Unknown outputs after reset (5 sequences) | 0 | 0 | | | | | met |
 | Routing, DRC, unconstrained and check_setup violations (flow) | 0 | 0 | | | | | met |
 | Worst slack at slow / fast, 5 % derate (ns) | >= 0 | 0.402 / 0.138 | | | | | met |
+
+The noise estimate takes the source's noise at the corner's temperature,
+not at the standard 290 K, so it reads low at 85 C and high at -40 C
+against the noise figure as the IEEE defines it.
 
 The project adds rows of its own, given in the following table. A gain
 cell slip carried by the fit into the model fails the first.
@@ -193,9 +197,9 @@ one and not again.
 
 | Run | Result |
 |---|---|
-| `make crossings`, fast MOS, 85 C, 1.08 V | average S21 11.10 dB, booster 1.21 dB, trim 1.04 %, every row met (noise estimate 6.22 dB, stretch, missed) |
-| `make crossings`, slow MOS, fast passives | flatness 1.19 dB, M2 margin 120 mV, trim 2.68 %, every row met (noise estimate 5.84 dB, stretch, missed) |
-| `make crossings`, fast MOS, slow passives | flatness 1.29 dB, reference 34.4 uA, untrimmed 13.42 %, trim 1.30 %, every row met (noise estimate 5.76 dB, stretch, missed) |
+| `make crossings`, fast MOS, 85 C, 1.08 V | average S21 11.10 dB, booster 1.21 dB, trim 1.04 %, every row met (noise estimate 6.22 dB with the source's noise at 85 C, stretch, missed) |
+| `make crossings`, slow MOS, fast passives | flatness 1.19 dB, M2 margin 120 mV, trim 2.68 %, every row met (noise estimate 5.84 dB with the source's noise at -40 C, stretch, missed) |
+| `make crossings`, fast MOS, slow passives | flatness 1.29 dB, reference 34.4 uA, untrimmed 13.42 %, trim 1.30 %, every row met (noise estimate 5.76 dB with the source's noise at 85 C, stretch, missed) |
 | `make calibrate`, tt | C_cal = 12.4716 dB (`benches/detector_cal.txt`, code 7), renewed for the redrawn cell |
 | `make linearity`, tt | transistors: IIP3 -2.75 dBm, input P1dB -10.88 dBm; model: IIP3 1.68 dBm, P1dB -7.08 dBm |
 | `make boundary`, slow (build before) | code boundaries 9/10, 10/11 and 11/12 at 4.90 to 4.92, 4.945 to 4.96 and 5.07 to 5.10 mA, against 4.840, 5.002 and 5.164 mA static (open, design notes 2.15) |
