@@ -163,19 +163,20 @@ rising edge of start while test_en is high, synchronised to clk. The search
 tries each bit from the MSB down and keeps it while the comparator reports
 the replica current below the reference (cmp = 1). A half-step current is
 added to iref during the search, so the search ends on the nearest code.
-Start passes two synchroniser flops and an edge register, so the first
-trial code is set on the third rising edge of clk after start rises. Each
-bit takes four clocks, and done rises after the LSB on the 19th rising edge
-after start. At 10 MHz that is 1.8 to 1.9 us after start, depending on
-where start falls in the clock period. A search that decides 0000 or 1111 makes one more
-comparison at that code, four clocks long: 0000 is kept when the replica
-is still below the reference plus half a step, and 1111 when it is at
-least the reference less half a step, for which the half-step source is
-reversed to sink. Done then rises on the 23rd rising edge after start,
-2.2 to 2.3 us after start at 10 MHz. A part outside the window
-gets the code held before the search back, and range_err rises. A fall of
-test_en during a search also restores the held code. A start edge during a
-search is ignored, and a load through trim_in lowers done.
+In the RTL, start passes two synchroniser flops and an edge register, so
+the first trial code is set on the third rising edge of clk after start
+rises. Each bit takes four clocks, and done rises after the LSB on the 19th
+rising edge after start. At 10 MHz that is 1.8 to 1.9 us after start,
+depending on where start falls in the clock period. A search that decides
+0000 or 1111 makes one more comparison at that code, four clocks long:
+0000 is kept when the replica is still below the reference plus half a
+step, and 1111 when it is at least the reference less half a step, for
+which the half-step source is reversed to sink. Done then rises on the
+23rd rising edge after start, 2.2 to 2.3 us after start at 10 MHz. A part
+outside the window gets the code held before the search back, and
+range_err rises. A fall of test_en during a search also restores the held
+code. A start edge during a search is ignored, and a load through trim_in
+lowers done.
 
 The mux channels are given in the following table.
 
@@ -313,14 +314,15 @@ Every figure holds with vdd held at low impedance at the block from 0.1 to
 ``model``) feed vdd from an ideal source, the tester benches (``trim``,
 ``testmode``, ``power``) through 0.1 ohm, and ``startup`` through 0.5 ohm.
 PHODA has no decoupling of its own on vdd, which carries RF current through
-the drain-line choke and the RL1 loads. A supply path with inductance must
-therefore be decoupled at the block, because otherwise flatness and
-stability are lost. The effect of such a path is given in the following
+the drain-line choke and the RL1 and RL4 loads. A supply path with
+inductance must therefore be decoupled at the block, because otherwise
+flatness and stability are lost. The effect of such a path is given in the following
 table, from AC runs of the ``sparam`` deck with the supply path in place of
 the ideal source, at tt, slow_hot and fast_cold with the codes found there
 (run C, 2026-12-23, work tree of commit 625eb7a, a scratch deck outside
 the make targets, extracted core). Each figure is the worst of the three
-corners.
+corners. The capacitor at the block is ideal, with the stated series
+resistance.
 
 .. list-table::
    :header-rows: 1
